@@ -1,0 +1,82 @@
+source [file join [file dirname [info script]] .. tools bench.tcl]
+
+# The code nearest 100 kHz is found at 27 C and 1.8 V on the corner's process
+# and frozen. Each temperature then gets one run with the supply stepped
+# from 1.5 to 1.8 to 1.98 V, eight periods measured at each level.
+bench::main {
+    set folder [bench::setting SIGNOFF_DIR]
+
+    # CODE SEARCH AT 27 C AND 1.8 V
+    # Frequency falls almost linearly with the code, so a coarse run gives the
+    # neighbourhood and a fine run the nearest code.
+    set coarse {0 9 18 27 36 45 54 63}
+    lassign [bench::schedule $coarse 3.2 100e-6 bench::law] steps slots stop
+    set deck "runrc drift, coarse code sweep at 27 C and 1.8 V\n"
+    append deck [bench::header 27 1.8] \n
+    append deck [bench::circuit $steps] \n
+    append deck [bench::transient $stop coarse]
+    bench::run_deck coarse $deck
+    set found [bench::measure trim [file join $folder coarse.txt] \
+        --slots [bench::write_slots coarse_slots.txt $slots] --vdd 1.8]
+    set estimate 63
+    for {set index 0} {$index < [llength $coarse] - 1} {incr index} {
+        set low [lindex $coarse $index]
+        set high [lindex $coarse $index+1]
+        set f_low [dict get $found f_code${low}_khz]
+        set f_high [dict get $found f_code${high}_khz]
+        if {$f_low >= 100.0 && $f_high < 100.0} {
+            set estimate [expr {round($low + ($f_low - 100.0) / ($f_low - $f_high) * ($high - $low))}]
+            break
+        }
+        if {$index == 0 && $f_low < 100.0} {
+            set estimate 0
+            break
+        }
+    }
+    set fine {}
+    for {set code [expr {$estimate - 1}]} {$code <= $estimate + 1} {incr code} {
+        if {$code >= 0 && $code <= 63} {lappend fine $code}
+    }
+    lassign [bench::schedule $fine 4.2 100e-6 bench::law] steps slots stop
+    set deck "runrc drift, fine code sweep at 27 C and 1.8 V\n"
+    append deck [bench::header 27 1.8] \n
+    append deck [bench::circuit $steps] \n
+    append deck [bench::transient $stop fine]
+    bench::run_deck fine $deck
+    set found [bench::measure trim [file join $folder fine.txt] \
+        --slots [bench::write_slots fine_slots.txt $slots] --vdd 1.8 --periods 2]
+    set code [dict get $found code_nearest]
+    puts "code_frozen = $code"
+
+    # FROZEN CODE OVER TEMPERATURE AND SUPPLY
+    set levels {1.5 1.8 1.98}
+    set settle 100e-6
+    set segment 150e-6
+    set profile "0 0 20u 1.5"
+    set starts [list $settle]
+    set ends [list [expr {$settle + $segment}]]
+    set time [expr {$settle + $segment}]
+    foreach vdd [lrange $levels 1 end] {
+        append profile " [format %.6e $time] [lindex $profile end] [format %.6e [expr {$time + 5e-6}]] $vdd"
+        lappend starts [expr {$time + 40e-6}]
+        set time [expr {$time + $segment}]
+        lappend ends $time
+    }
+    set frequencies {}
+    foreach temp {0 27 70} {
+        set name drift_${temp}c
+        set deck "runrc drift, code $code at $temp C, supply stepped\n"
+        append deck [bench::header $temp 1.98] \n
+        append deck [bench::circuit [list [list 0 $code]] $profile] \n
+        append deck [bench::transient $time $name]
+        bench::run_deck $name $deck
+        foreach vdd $levels start $starts end $ends {
+            set f [dict get [bench::measure frequency [file join $folder $name.txt] \
+                --vdd $vdd --after $start --before $end] f_khz]
+            puts "f_${temp}c_[string map {. p} $vdd]v_khz = $f"
+            lappend frequencies $f
+            if {$temp == 27 && $vdd == 1.8} {set reference $f}
+        }
+    }
+    puts "drift_pct = [dict get [bench::measure drift --reference $reference {*}$frequencies] drift_pct]"
+}

@@ -1,0 +1,26 @@
+.subckt comp_hi vdd vss vbp vbn inp inn out
+* vbp is not connected inside. The port keeps one pin-out for both comparators.
+
+* INPUT STAGE
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest sink, 0.42 I
+XMin_p stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, most gm per nA
+XMin_n mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, most gm per nA
+XMload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate on the mirror pole
+XMload_o stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as diode
+
+* GAIN STAGE
+XMgain stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as load, no systematic offset
+XMsink_a stage2 vbn sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked pair, 0.21 I
+XMsink_b sink vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked pair, 0.21 I
+
+* OUTPUT BUFFER
+* stage2 falls slowly once vc turns back, so the first inverter pulls up through an always-on
+* long channel that caps its crowbar current. Do not starve it from vbp instead: an idle
+* starve unit falls into triode and kicks vbp on every edge.
+XMlimit_p limit vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ crowbar limit
+XMinv1_p buffer stage2 limit vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate on stage2
+XMinv1_n buffer stage2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate on stage2
+XMinv2_p out buffer vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ latch gate and 15 fF wire
+XMinv2_n out buffer vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ latch gate and 15 fF wire
+
+.ends comp_hi

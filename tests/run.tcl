@@ -1,0 +1,89 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc listed_misses {root} {
+    set misses [dict create]
+    set path [file join $root signoff pending]
+    if {![file exists $path]} {return $misses}
+    set handle [open $path r]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*tests:(\S+)\s+(.+)$} $line -> key reason]} {
+            dict set misses $key $reason
+        }
+    }
+    close $handle
+    return $misses
+}
+
+# RESULTS
+proc run_suite {suite command pattern} {
+    global results
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status 1
+    }
+    set found 0
+    foreach line [split $output \n] {
+        if {[regexp $pattern $line -> first second]} {
+            if {$suite eq "freq"} {
+                set name $first
+                set outcome [expr {$second eq "ok" ? "PASS" : "FAIL"}]
+            } else {
+                set name $second
+                set outcome $first
+            }
+            dict set results $suite:$name $outcome
+            incr found
+        }
+    }
+    if {$found == 0} {
+        puts $output
+        error "suite $suite printed no case results"
+    }
+    return [list $status $output]
+}
+
+set results [dict create]
+
+# PYTHON MEASUREMENT
+lassign [run_suite freq [list python3 -m unittest discover -v -s [file join $root tests] -p test_*.py] \
+    {^(test_\w+) \(.*\) \.\.\. (ok|FAIL|ERROR)$}] status output
+if {$status && ![regexp {FAILED} $output]} {
+    puts $output
+    error "the Python tests did not finish"
+}
+
+# CALIBRATION LOGIC
+set sim [file join $root build rtl runrc_cal_tb.vvp]
+if {![file exists $sim]} {error "$sim is missing: run make first"}
+lassign [run_suite rtl [list vvp -n $sim] {^(PASS|FAIL) (\S+)$}] status output
+if {![regexp {failures = \d+} $output]} {
+    puts $output
+    error "the logic testbench did not finish"
+}
+
+# VERDICT
+# A failing case passes the run only when signoff/pending lists it as
+# tests:SUITE:CASE with its reason. A listed case that passes fails the run,
+# so that the list stays true.
+set misses [listed_misses $root]
+set bad 0
+dict for {name outcome} $results {
+    set listed [dict exists $misses $name]
+    if {$outcome eq "PASS" && $listed} {
+        puts "UNEXPECTED PASS $name: take it off signoff/pending"
+        incr bad
+    } elseif {$outcome ne "PASS" && $listed} {
+        puts "LISTED MISS $name: [dict get $misses $name]"
+    } elseif {$outcome ne "PASS"} {
+        puts "FAIL $name"
+        incr bad
+    }
+}
+dict for {name reason} $misses {
+    if {![dict exists $results $name]} {
+        puts "LISTED CASE NOT RUN $name"
+        incr bad
+    }
+}
+puts "[dict size $results] cases, $bad failing"
+exit [expr {$bad > 0}]

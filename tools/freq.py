@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+TARGET_HZ = 100e3
+STEADY_PERIODS = 8        # periods that must agree for the clock to count as running
+STEADY_SPREAD = 0.02      # largest period over smallest, less one
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+# ngspice's wrdata with wr_singlescale and wr_vecnames: a header of names,
+# then time and one column for each vector.
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise from sample to sample")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name, path="waveform"):
+    if name not in table:
+        raise MeasureError(f"{path}: no column '{name}' (has {', '.join(sorted(table))})")
+    return table[name]
+
+
+# CROSSINGS AND PERIODS
+
+def crossings(time, value, level, edge="rise"):
+    """Times where value passes level, rising or falling, interpolated."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    v0, v1 = np.asarray(value, dtype=float)[index], np.asarray(value, dtype=float)[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_steady(rises, count=STEADY_PERIODS, spread=STEADY_SPREAD, before=math.inf):
+    """Start of the first run of count periods within spread of each other, ending by before."""
+    rises = np.asarray(rises, dtype=float)
+    periods = np.diff(rises)
+    for start in range(len(periods) - count + 1):
+        window = periods[start:start + count]
+        if rises[start + count] > before:
+            break
+        if window.max() <= window.min() * (1.0 + spread):
+            return float(rises[start])
+    raise MeasureError(f"no {count} periods within {spread:.0%} of each other before {before * 1e6:.1f} us")
+
+
+def mean_frequency(rises, start, count=STEADY_PERIODS, skip=0, end=math.inf):
+    """Frequency over count whole periods from the rising edge after start, skipping skip periods, ending by end."""
+    rises = np.asarray(rises, dtype=float)
+    after = rises[(rises > start) & (rises <= end)][skip:]
+    if len(after) < count + 1:
+        raise MeasureError(f"{max(len(after) - 1, 0)} whole periods between {start * 1e6:.1f} us and "
+                           f"{min(end, 1.0) * 1e6:.1f} us, {count} needed")
+    return count / (after[count] - after[0])
+
+
+def slot_frequency(rises, start, end, periods=1):
+    """Frequency over the last whole periods in [start, end]; the first period after start is never used."""
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= start) & (rises <= end)]
+    if len(inside) < periods + 2:
+        raise MeasureError(f"fewer than {periods + 1} whole periods between {start * 1e6:.1f} and {end * 1e6:.1f} us")
+    return periods / (inside[-1] - inside[-1 - periods])
+
+
+# FIGURES
+
+def error_pct(frequency, target=TARGET_HZ):
+    return abs(frequency / target - 1.0) * 100.0
+
+
+def worst_drift_pct(frequencies, reference):
+    return max(abs(value / reference - 1.0) * 100.0 for value in frequencies)
+
+
+def trim_steps_khz(frequencies):
+    """Smallest step signed in the trim's direction (frequency falls as the code rises) and largest magnitude."""
+    steps = -np.diff(np.asarray(frequencies, dtype=float)) / 1e3
+    if len(steps) == 0:
+        raise MeasureError("fewer than two codes")
+    return float(steps.min()), float(np.abs(steps).max())
+
+
+def cover_khz(f_low_code, f_high_code, target=TARGET_HZ):
+    """Margin of target inside the range of the two end codes (negative when outside)."""
+    return min(f_low_code - target, target - f_high_code) / 1e3
+
+
+def code_at(table, time, level, bits=6, path="waveform"):
+    code = 0
+    for bit in range(bits):
+        trace = column(table, f"trim{bit}", path)
+        if np.interp(time, table["time"], trace) >= level:
+            code |= 1 << bit
+    return code
+
+
+def read_slots(path):
+    """Rows of 'code start end' in seconds."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    if not rows:
+        raise MeasureError(f"{path}: empty file")
+    slots = []
+    for number, words in enumerate(rows, start=1):
+        try:
+            code, start, end = int(words[0]), float(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: expected 'code start end'")
+        if len(words) != 3 or not start < end:
+            raise MeasureError(f"{path}:{number}: expected 'code start end' with start before end")
+        slots.append((code, start, end))
+    return slots
+
+
+def slot_frequencies(table, slots, level, periods=1, path="waveform"):
+    rises = crossings(table["time"], column(table, "osc", path), level)
+    return [(code, slot_frequency(rises, start, end, periods)) for code, start, end in slots]
+
+
+# COMMANDS
+
+def startup(args):
+    table = read_table(args.file)
+    level = args.vdd / 2.0
+    time = table["time"]
+    rises = crossings(time, column(table, "osc", args.file), level)
+    done = crossings(time, column(table, "done", args.file), level)
+    if len(done) == 0:
+        raise MeasureError(f"{args.file}: cal_done never rose")
+    trim_edges = [crossings(time, column(table, f"trim{bit}", args.file), level) for bit in range(6)]
+    first_trim = min((edges[0] for edges in trim_edges if len(edges)), default=math.inf)
+    t_osc = first_steady(rises, before=min(first_trim, done[0]))
+    frequency = mean_frequency(rises, done[0], skip=1)
+    print(f"t_osc_us = {t_osc * 1e6:.4f}")
+    print(f"t_done_us = {done[0] * 1e6:.4f}")
+    print(f"f_cal_khz = {frequency / 1e3:.5f}")
+    print(f"cal_err_pct = {error_pct(frequency):.5f}")
+    print(f"cal_code = {code_at(table, time[-1], level, path=args.file)}")
+
+
+def trim(args):
+    table = read_table(args.file)
+    found = slot_frequencies(table, read_slots(args.slots), args.vdd / 2.0, args.periods, args.file)
+    codes = [code for code, _ in found]
+    if codes != sorted(codes) or len(set(codes)) != len(codes):
+        raise MeasureError(f"{args.slots}: codes must rise from slot to slot")
+    step_min, step_max = trim_steps_khz([frequency for _, frequency in found])
+    for code, frequency in found:
+        print(f"f_code{code}_khz = {frequency / 1e3:.5f}")
+    print(f"step_min_khz = {step_min:.5f}")
+    print(f"step_max_khz = {step_max:.5f}")
+    nearest = min(found, key=lambda item: abs(item[1] - TARGET_HZ))
+    print(f"code_nearest = {nearest[0]}")
+
+
+def cover(args):
+    table = read_table(args.file)
+    found = dict(slot_frequencies(table, read_slots(args.slots), args.vdd / 2.0, args.periods, args.file))
+    for code in (args.low_code, args.high_code):
+        if code not in found:
+            raise MeasureError(f"{args.slots}: no slot for code {code}")
+    print(f"f_low_code_khz = {found[args.low_code] / 1e3:.5f}")
+    print(f"f_high_code_khz = {found[args.high_code] / 1e3:.5f}")
+    print(f"cover_khz = {cover_khz(found[args.low_code], found[args.high_code]):.5f}")
+
+
+def frequency(args):
+    table = read_table(args.file)
+    rises = crossings(table["time"], column(table, "osc", args.file), args.vdd / 2.0)
+    print(f"f_khz = {mean_frequency(rises, args.after, end=args.before) / 1e3:.5f}")
+
+
+def drift(args):
+    if len(args.frequencies) < 1:
+        raise MeasureError("no frequencies given")
+    print(f"drift_pct = {worst_drift_pct(args.frequencies, args.reference):.5f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Frequency of the runrc clock from interpolated threshold crossings.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    one = commands.add_parser("startup", help="start-up time and calibrated error of a start-up run")
+    one.add_argument("file")
+    one.add_argument("--vdd", type=float, required=True)
+    one.set_defaults(run=startup)
+
+    one = commands.add_parser("trim", help="frequency per code of a stepped run, and its steps")
+    one.add_argument("file")
+    one.add_argument("--slots", required=True)
+    one.add_argument("--vdd", type=float, required=True)
+    one.add_argument("--periods", type=int, default=1, help="whole periods averaged at the end of each slot")
+    one.set_defaults(run=trim)
+
+    one = commands.add_parser("cover", help="margin of 100 kHz between two codes of a stepped run")
+    one.add_argument("file")
+    one.add_argument("--slots", required=True)
+    one.add_argument("--vdd", type=float, required=True)
+    one.add_argument("--low-code", type=int, default=2)
+    one.add_argument("--high-code", type=int, default=61)
+    one.add_argument("--periods", type=int, default=1, help="whole periods averaged at the end of each slot")
+    one.set_defaults(run=cover)
+
+    one = commands.add_parser("frequency", help="mean frequency over eight periods after a time")
+    one.add_argument("file")
+    one.add_argument("--vdd", type=float, required=True)
+    one.add_argument("--after", type=float, required=True, help="seconds")
+    one.add_argument("--before", type=float, default=math.inf, help="seconds")
+    one.set_defaults(run=frequency)
+
+    one = commands.add_parser("drift", help="largest change from a reference frequency")
+    one.add_argument("--reference", type=float, required=True)
+    one.add_argument("frequencies", type=float, nargs="+")
+    one.set_defaults(run=drift)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"freq.py: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

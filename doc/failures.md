@@ -1,0 +1,109 @@
+# Design failures
+
+Each failure met while building runrc, with its cause and the fix. Figures
+come from schematic simulation unless a note says otherwise.
+
+## Bias
+
+- **ptat_start read half the current.** The sense copy's drain also fed the
+  load's own diode, so the ammeter saw 75 nA of 150 nA. The sense copy is now
+  a bare PMOS into the ammeter.
+- **Start-up held off during the supply ramp.** Gate coupling made vbp ride
+  up with vdd and displacement current floated vbn to about 0.5 V, so the
+  current sense kept the pull-down off and ss_cold settled about 60 us after
+  a 20 us ramp. A 0.2 pF MIM from vdd to the start node now turns the
+  pull-down on early in any ramp (11 to 23 us over the corners).
+- **Pull-up stack on lvt devices.** A restart pull-up of lvt devices gated by
+  vbn drew 29 nA standing at tt and 60 nA at ff. It is a stack of eight
+  pfet_01v8 W=0.42 L=20 instead, a few nA standing.
+- **Follower probes read nothing.** `alter @vprobe$n[acmag]` inside a
+  `foreach` had no effect, so every loop read -999. Each `alter` is written
+  out in ``follower_ac.sp``.
+- **follower_hi phase margin against offset.** Pair W=4 L=4 with mirror L=4
+  gave 61 degrees at tt; pair W=2 L=4 with mirror L=2 gives 68 to 71.
+- **follower_hi offset moves with vdd** (open). At tt and 0.66 V in, it
+  goes from 5.8 mV at 1.5 V to 11.8 mV at 1.98 V, because the mirror's diode
+  node follows vdd while the output sits at the input. That is about 2 % of
+  the period over the supply range against a 0.6 % share in the drift
+  budget. A mirror of L=4 cut it only to 11 mV/V and cost 5 degrees of
+  margin. The drift row is the judge.
+- **ptat over its current budget** (open). ptat draws 522 nA at tt against
+  the 350 nA line, because its vbn leg is a full unit. A half-size leg
+  should save about 75 nA and has not been tried.
+
+## Ladder
+
+- **vh_tap settles slowly after the largest step** (open). With the first
+  tree, 0 to 63 settled to a tenth of a step in 14 to 18 us, not 5 us (9 to
+  11 us with the present tree, 55 to 0 up to 14.6 us). The res_high_po pieces have
+  about 0.65 pF to substrate, mostly in R2, which with 6.6 MOhm makes a mode
+  of about 4 us that the tree's charge lands in. 0.35 um pieces cut the time
+  constant to 1.9 us but break the 0.69 um rule for R2. The error left in a
+  calibration count is 0.03 code step or less.
+- **Standard-Vt switches do not conduct at ss_cold.** A standard pair with
+  L=1 reached 15.6 MOhm at 0.9 V and 1.5 V. The switches are lvt.
+- **pfet leakage at 1.5 V.** A first leakage deck read 124 pA into the
+  selected path at ff, 70 C, 1.5 V with L=0.35 pfets and 16 pA with L=1. A
+  later deck showed that ngspice's default gmin adds about 2.6 pA for each
+  node of the path; with gmin at 1e-18 the transmission-gate tree leaked
+  1.1 pA and the present tree 4.9 pA at most (ff, 70 C, 1.5 V, code 63).
+  These leakage figures come from design decks outside the project's
+  benches; no bench of the project measures leakage yet.
+- **The gate tree was half the CPU time of the whole circuit.** 126
+  transmission gates were 252 of about 400 MOS, and removing the tree cut a
+  whole-circuit transient by 40 %. Each switch is now one lvt device, picked
+  by the voltage range of the taps below it: an nfet where the highest tap at
+  70 C is 0.95 V or less, a pfet where the lowest tap at 0 C is 0.70 V or
+  more. That is 78 nfets and 48 pfets, and the whole circuit runs in half the
+  time. The worst one-code step now settles in 9.8 us (ss, 0 C, 1.98 V)
+  against 10.6 us before.
+- **Bench sampled before settling.** With 5 us per code the carries had not
+  settled and the steps read -4700 %. The bench gives each code 40 us.
+- **Trapezoidal ringing of the ladder current** by about 300 nA from point to
+  point. The bench uses Gear integration.
+
+## Timing core
+
+- **Time step.** A 20 ns maximum step read the core's period 0.4 % short and
+  showed a 6 % change of T_D with supply that was numerical. The delay bench
+  runs with a 2 ns maximum step.
+- **Trapezoidal ringing.** Logic nodes rang 0.1 V past the rails. Gear
+  integration.
+- **Crowbar current.** The slow return edge of each comparator's second stage
+  put 0.4 to 0.75 pC per edge through the next inverter; comp_hi averaged
+  260 nA at ff_hot. Always-on long-channel limiters in series on that side.
+- **lvt PMOS leakage in logic.** pfet_01v8_lvt at L=0.35 leaks 280 nA/um at
+  ff and 70 C; reset sat at 0.57 V and the latch drew 650 nA. Every logic
+  PMOS is pfet_01v8 at L=0.35.
+- **Starving from vbp.** Unit copies on vbp starving the inverters fell into
+  triode when idle and kicked vbp by 9 mV per edge, and made T_D change 4.2 %
+  with supply. Starving was removed.
+- **Long-channel inverter gates.** L=4 gates on the second-stage node added
+  14 fF and 25 to 35 ns of delay. The long channel is a series limiter
+  instead.
+- **MIM edge capacitance.** 16.2 um units gave 2.139 pF. They are 16.05 um.
+
+## Whole circuit
+
+- **Maximum time step.** With a 200 ns maximum step the whole circuit ran
+  7 % fast (158.7 kHz against 147.5 kHz at code 0, tt), trapezoidal or Gear,
+  because the comparators' internal nodes hold less charge than ngspice's
+  charge tolerance, so the truncation error never limits the step across a
+  crossing. Lowering the charge tolerance did not help. At code 39, tt,
+  without bypass, a 5 ns step gives 99.48 kHz, 10 ns 99.64 kHz (+0.15 %),
+  20 ns 99.83 kHz (+0.35 %) and 50 ns about +1.3 %. startup_cal runs at
+  10 ns, and the code sweeps, whose figures are ratios or margins of more
+  than 10 kHz, at 20 ns.
+- **CPU time of the reference clock.** A 4 MHz pulse source makes four
+  breakpoints a cycle for the whole circuit and cost 870 CPU seconds per
+  simulated millisecond. The reference is a clipped sine from a 1 kOhm source,
+  about half the cost.
+- **Sparse solver.** KLU took 40 % of the time of Sparse 1.3 at the same
+  accuracy.
+- **Device bypass.** ngspice's bypass halved the time but made the period
+  wander by 0.2 % from one period to the next at a fixed code (0.19 kHz
+  standard deviation at 99.3 kHz with a 5 ns step, 0.016 kHz without), which
+  read as trim steps of -0.25 to 2.9 kHz. Bypass is off.
+- **Bridge port count.** An adc_bridge with eight inputs and seven outputs
+  crashed ngspice in its digital library rather than reporting an error.
+  Every bridge in the decks lists equal ports.
