@@ -49,18 +49,10 @@ Cdone cal_done vss 5f
 .control
 save clk_out cal_done trim0 trim1 trim2 trim3 trim4 trim5
 
-* The run ends 150 us after cal_done rises (ten periods at the slow corner),
-* or at 1.3 ms. The nanoamp comparators' nodes hold less charge than the
-* truncation error's tolerance, so only the maximum step keeps their crossing
-* delays right: 10 ns reads the period 0.15 % short, 50 ns 1.3 %.
-stop when v(cal_done) gt 0.7
+* The nanoamp comparators' nodes hold less charge than the truncation
+* error's tolerance, so only the maximum step keeps their crossing delays
+* right: 10 ns reads the period 0.15 % short, 50 ns 1.3 %.
 tran 10n 1.3m 0 10n
-if time[length(time) - 1] < 1.29m
-  let end_time = time[length(time) - 1] + 150u
-  delete all
-  stop when time gt $&end_time
-  resume
-end
 let osc = v(clk_out)
 let done = v(cal_done)
 set wr_singlescale
