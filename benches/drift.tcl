@@ -8,9 +8,10 @@ bench::main {
 
     # CODE SEARCH AT 27 C AND 1.8 V
     # Frequency falls almost linearly with the code, so a coarse run gives the
-    # neighbourhood and a fine run the nearest code.
+    # neighbourhood and a fine run the nearest code. Slots are long enough for
+    # the slow process, which runs about 20 % below the typical law.
     set coarse {0 9 18 27 36 45 54 63}
-    lassign [bench::schedule $coarse 3.2 100e-6 bench::law] steps slots stop
+    lassign [bench::schedule $coarse 4.2 100e-6 bench::law] steps slots stop
     set deck "runrc drift, coarse code sweep at 27 C and 1.8 V\n"
     append deck [bench::header 27 1.8] \n
     append deck [bench::circuit $steps] \n
@@ -37,7 +38,7 @@ bench::main {
     for {set code [expr {$estimate - 1}]} {$code <= $estimate + 1} {incr code} {
         if {$code >= 0 && $code <= 63} {lappend fine $code}
     }
-    lassign [bench::schedule $fine 4.2 100e-6 bench::law] steps slots stop
+    lassign [bench::schedule $fine 5.5 100e-6 bench::law] steps slots stop
     set deck "runrc drift, fine code sweep at 27 C and 1.8 V\n"
     append deck [bench::header 27 1.8] \n
     append deck [bench::circuit $steps] \n

@@ -3,45 +3,12 @@ ptat loop gain, broken at the OTA output
 .include $ROOT/cells/ptat.spice
 
 * VBP LOAD
-* The whole circuit puts about 1.6 pF of unit gates on vbp. Four full units
-* stand for the ladder and ramp copies, the narrower copies make up the rest.
-.subckt unit_copy vdd vss vbp drain
-xm drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd drain drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends unit_copy
+* The real blocks on vbp and vbn, and one more unit copy that senses I.
+.include $ROOT/benches/bias_loads.sp
 
-.subckt narrow_copy vdd vss vbp
-xm drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd drain drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends narrow_copy
-
-.subckt vbp_load vdd vss vbp sense
-xu1 sense vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu2 vdd vss vbp u2 unit_copy
-xu3 vdd vss vbp u3 unit_copy
-xu4 vdd vss vbp u4 unit_copy
-xn1 vdd vss vbp narrow_copy
-xn2 vdd vss vbp narrow_copy
-xn3 vdd vss vbp narrow_copy
-xn4 vdd vss vbp narrow_copy
-xn5 vdd vss vbp narrow_copy
-xn6 vdd vss vbp narrow_copy
-xn7 vdd vss vbp narrow_copy
-xn8 vdd vss vbp narrow_copy
-xn9 vdd vss vbp narrow_copy
-xn10 vdd vss vbp narrow_copy
-xn11 vdd vss vbp narrow_copy
-xn12 vdd vss vbp narrow_copy
-xn13 vdd vss vbp narrow_copy
-xn14 vdd vss vbp narrow_copy
-xn15 vdd vss vbp narrow_copy
-xn16 vdd vss vbp narrow_copy
-xn17 vdd vss vbp narrow_copy
-xn18 vdd vss vbp narrow_copy
-xn19 vdd vss vbp narrow_copy
-xn20 vdd vss vbp narrow_copy
-xn21 vdd vss vbp narrow_copy
-xn22 vdd vss vbp narrow_copy
+.subckt vbp_load vdd vss vbp vbn sense
+xsense sense vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xblocks vdd vss vbp vbn bias_loads
 .ends vbp_load
 
 * LOOP BREAK
@@ -52,10 +19,9 @@ vdd vdd 0 {vdd}
 xdut vdd 0 ota_out gate vbn ptat_loop
 vprobe gate ota_out dc 0 ac 1
 iprobe 0 gate dc 0 ac 0
-xload vdd 0 gate sense vbp_load
+xload vdd 0 gate vbn sense vbp_load
 vsense sense m 0
 xdiode m m 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cvbn vbn 0 10f
 
 .control
 save all

@@ -161,6 +161,22 @@ class StartupFile(unittest.TestCase):
         self.assertIn("cal_done never rose", result.stderr)
 
 
+class PeriodsFile(unittest.TestCase):
+
+    def test_each_period_is_listed(self):
+        time, osc = square(50e3, 100e-6, start=10e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.txt")
+            write_table(path, ["time", "osc"], [time, osc])
+            result = run_script("periods", path, "--vdd", "1.8")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        rows = [line.split() for line in result.stdout.splitlines()]
+        self.assertEqual(len(rows), 4)
+        self.assertAlmostEqual(float(rows[0][0]) * 1e6, 10.05, delta=0.02)
+        for row in rows:
+            self.assertAlmostEqual(float(row[1]), 50.0, delta=0.02)
+
+
 class BadInput(unittest.TestCase):
 
     def check_fails(self, path, message):

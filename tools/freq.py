@@ -215,6 +215,15 @@ def frequency(args):
     print(f"f_khz = {mean_frequency(rises, args.after, end=args.before) / 1e3:.5f}")
 
 
+def periods(args):
+    table = read_table(args.file)
+    rises = crossings(table["time"], column(table, "osc", args.file), args.vdd / 2.0)
+    if len(rises) < 2:
+        raise MeasureError(f"{args.file}: fewer than two rising edges")
+    for start, period in zip(rises[:-1], np.diff(rises)):
+        print(f"{start:.9e} {1e-3 / period:.5f}")
+
+
 def drift(args):
     if len(args.frequencies) < 1:
         raise MeasureError("no frequencies given")
@@ -252,6 +261,11 @@ def main(argv=None):
     one.add_argument("--after", type=float, required=True, help="seconds")
     one.add_argument("--before", type=float, default=math.inf, help="seconds")
     one.set_defaults(run=frequency)
+
+    one = commands.add_parser("periods", help="start and frequency in kHz of every whole period")
+    one.add_argument("file")
+    one.add_argument("--vdd", type=float, required=True)
+    one.set_defaults(run=periods)
 
     one = commands.add_parser("drift", help="largest change from a reference frequency")
     one.add_argument("--reference", type=float, required=True)

@@ -104,6 +104,13 @@ come from schematic simulation unless a note says otherwise.
   wander by 0.2 % from one period to the next at a fixed code (0.19 kHz
   standard deviation at 99.3 kHz with a 5 ns step, 0.016 kHz without), which
   read as trim steps of -0.25 to 2.9 kHz. Bypass is off.
+- **Spurious latch flip.** In one mismatch sample at ss_cold the latch's
+  output jumped to 0.85 V and back within one 14 ns step while set and reset
+  were both low, a 6 ns runt on clk_out that the code-61 measurement read as
+  112 kHz instead of 56 kHz. The latch's nodes, like the comparators', hold
+  less charge than the truncation tolerance. With trtol=1, which ngspice
+  already forces when XSPICE devices are in the deck, the runt is gone
+  (56.05 kHz), so every run now sets it.
 - **Bridge port count.** An adc_bridge with eight inputs and seven outputs
   crashed ngspice in its digital library rather than reporting an error.
   Every bridge in the decks lists equal ports.
