@@ -12,13 +12,8 @@ bench::main {
     # the slow process, which runs about 20 % below the typical law.
     set coarse {0 9 18 27 36 45 54 63}
     lassign [bench::schedule $coarse 4.2 100e-6 bench::law] steps slots stop
-    set deck "runrc drift, coarse code sweep at 27 C and 1.8 V\n"
-    append deck [bench::header 27 1.8] \n
-    append deck [bench::circuit $steps] \n
-    append deck [bench::transient $stop coarse]
-    bench::run_deck coarse $deck
-    set found [bench::measure trim [file join $folder coarse.txt] \
-        --slots [bench::write_slots coarse_slots.txt $slots] --vdd 1.8]
+    set found [bench::stepped coarse "runrc drift, coarse code sweep at 27 C and 1.8 V" [bench::header 27 1.8] \
+        $steps $slots $stop trim --vdd 1.8]
     set estimate 63
     for {set index 0} {$index < [llength $coarse] - 1} {incr index} {
         set low [lindex $coarse $index]
@@ -39,13 +34,8 @@ bench::main {
         if {$code >= 0 && $code <= 63} {lappend fine $code}
     }
     lassign [bench::schedule $fine 5.5 100e-6 bench::law] steps slots stop
-    set deck "runrc drift, fine code sweep at 27 C and 1.8 V\n"
-    append deck [bench::header 27 1.8] \n
-    append deck [bench::circuit $steps] \n
-    append deck [bench::transient $stop fine]
-    bench::run_deck fine $deck
-    set found [bench::measure trim [file join $folder fine.txt] \
-        --slots [bench::write_slots fine_slots.txt $slots] --vdd 1.8 --periods 2]
+    set found [bench::stepped fine "runrc drift, fine code sweep at 27 C and 1.8 V" [bench::header 27 1.8] \
+        $steps $slots $stop trim --vdd 1.8 --periods 2]
     set code [dict get $found code_nearest]
     puts "code_frozen = $code"
 

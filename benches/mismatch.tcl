@@ -2,20 +2,12 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 
 # Codes 2 and 61 in one run: two codes spare at each end of the trim range.
 bench::main {
-    set folder [bench::setting SIGNOFF_DIR]
     set settle 150e-6
     set low_end [expr {$settle + 5.0 / [bench::law 2] * 1.4}]
     set stop [expr {$low_end + 5.0 / [bench::law 61] * 1.4}]
     set steps [list {0 2} [list $low_end 61]]
     set slots [list [list 2 [expr {$settle * 0.5}] $low_end] [list 61 $low_end $stop]]
-
-    set deck "runrc mismatch sample, codes 2 and 61\n"
-    append deck [bench::header] \n
-    append deck [bench::circuit $steps] \n
-    append deck [bench::transient $stop ends]
-    bench::run_deck ends $deck
-
-    set slot_file [bench::write_slots ends_slots.txt $slots]
-    set figures [bench::measure cover [file join $folder ends.txt] --slots $slot_file --vdd [bench::setting SIGNOFF_VDD] --periods 2]
+    set figures [bench::stepped ends "runrc mismatch sample, codes 2 and 61" [bench::header] \
+        $steps $slots $stop cover --vdd [bench::setting SIGNOFF_VDD] --periods 2]
     dict for {name value} $figures {puts "$name = $value"}
 }

@@ -77,6 +77,26 @@ class Crossings(unittest.TestCase):
             freq.crossings([0, 1], [0, 1], 0.5, "both")
 
 
+class Runts(unittest.TestCase):
+
+    def test_runt_fails(self):
+        time, value = square(100e3, 100e-6)
+        glitch = (time > 52.0e-6) & (time < 52.04e-6)
+        value = np.where(glitch, 0.0, value)
+        with self.assertRaises(freq.MeasureError) as caught:
+            freq.check_runts(time, value, 0.9, 10e-6, 100e-6)
+        self.assertIn("runt on the clock at 52.0", str(caught.exception))
+
+    def test_sound_clock_passes(self):
+        time, value = square(145e3, 100e-6)
+        freq.check_runts(time, value, 0.9, 10e-6, 100e-6)
+
+    def test_runt_outside_the_window_is_not_judged(self):
+        time, value = square(100e3, 100e-6)
+        value = np.where((time > 5.0e-6) & (time < 5.04e-6), 0.0, value)
+        freq.check_runts(time, value, 0.9, 10e-6, 100e-6)
+
+
 class Figures(unittest.TestCase):
 
     def test_error_is_a_magnitude(self):

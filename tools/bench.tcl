@@ -146,18 +146,30 @@ proc bench::write_slots {name slots} {
     return $path
 }
 
-# A maximum step of 20 ns reads the period 0.35 % short, the same for every
-# code and corner, and keeps a whole-circuit millisecond near five minutes.
-proc bench::transient {stop {record osc} {step 20n}} {
+# A maximum step of 10 ns reads the period 0.15 % short. At 20 ns the latch
+# took a spurious flip in a single step now and then, a runt on clk_out.
+proc bench::transient {stop {record osc} {step 10n}} {
     set path [file join [setting SIGNOFF_DIR] $record.txt]
     set text ".control\n"
     append text "save clk_out\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
+    append text "rusage totanalysis\n"
     append text "let osc = v(clk_out)\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata $path osc\n"
     append text ".endc\n.end\n"
     return $text
+}
+
+# One transient with the code stepped, measured slot by slot with the given
+# freq.py command. Returns the figures.
+proc bench::stepped {name title header steps slots stop command args} {
+    set deck "$title\n$header\n"
+    append deck [circuit $steps] \n
+    append deck [transient $stop $name]
+    run_deck $name $deck
+    set slot_file [write_slots ${name}_slots.txt $slots]
+    return [measure $command [file join [setting SIGNOFF_DIR] $name.txt] --slots $slot_file {*}$args]
 }
 
 proc bench::main {body} {

@@ -9,6 +9,7 @@ import numpy as np
 TARGET_HZ = 100e3
 STEADY_PERIODS = 8        # periods that must agree for the clock to count as running
 STEADY_SPREAD = 0.02      # largest period over smallest, less one
+RUNT_WIDTH = 1e-6         # shortest high or low time of a sound clock; half a period at 145 kHz is 3.4 us
 
 
 class MeasureError(Exception):
@@ -70,6 +71,16 @@ def crossings(time, value, level, edge="rise"):
     v0, v1 = np.asarray(value, dtype=float)[index], np.asarray(value, dtype=float)[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def check_runts(time, value, level, start, end, width=RUNT_WIDTH):
+    """Fail on any high or low pulse shorter than width between start and end."""
+    edges = np.sort(np.concatenate([crossings(time, value, level, "rise"), crossings(time, value, level, "fall")]))
+    edges = edges[(edges >= start) & (edges <= end)]
+    short = np.nonzero(np.diff(edges) < width)[0]
+    if len(short):
+        at = edges[short[0]]
+        raise MeasureError(f"runt on the clock at {at * 1e6:.3f} us, {(edges[short[0] + 1] - at) * 1e9:.1f} ns wide")
 
 
 def first_steady(rises, count=STEADY_PERIODS, spread=STEADY_SPREAD, before=math.inf):
@@ -159,7 +170,11 @@ def read_slots(path):
 
 def slot_frequencies(table, slots, level, periods=1, path="waveform"):
     rises = crossings(table["time"], column(table, "osc", path), level)
-    return [(code, slot_frequency(rises, start, end, periods)) for code, start, end in slots]
+    found = []
+    for code, start, end in slots:
+        check_runts(table["time"], table["osc"], level, start, end)
+        found.append((code, slot_frequency(rises, start, end, periods)))
+    return found
 
 
 # COMMANDS
@@ -175,6 +190,7 @@ def startup(args):
     trim_edges = [crossings(time, column(table, f"trim{bit}", args.file), level) for bit in range(6)]
     first_trim = min((edges[0] for edges in trim_edges if len(edges)), default=math.inf)
     t_osc = first_steady(rises, before=min(first_trim, done[0]))
+    check_runts(time, table["osc"], level, t_osc, time[-1])
     frequency = mean_frequency(rises, done[0], skip=1)
     print(f"t_osc_us = {t_osc * 1e6:.4f}")
     print(f"t_done_us = {done[0] * 1e6:.4f}")
@@ -212,6 +228,7 @@ def cover(args):
 def frequency(args):
     table = read_table(args.file)
     rises = crossings(table["time"], column(table, "osc", args.file), args.vdd / 2.0)
+    check_runts(table["time"], table["osc"], args.vdd / 2.0, args.after, min(args.before, table["time"][-1]))
     print(f"f_khz = {mean_frequency(rises, args.after, end=args.before) / 1e3:.5f}")
 
 

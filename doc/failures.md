@@ -91,9 +91,8 @@ come from schematic simulation unless a note says otherwise.
   charge tolerance, so the truncation error never limits the step across a
   crossing. Lowering the charge tolerance did not help. At code 39, tt,
   without bypass, a 5 ns step gives 99.48 kHz, 10 ns 99.64 kHz (+0.15 %),
-  20 ns 99.83 kHz (+0.35 %) and 50 ns about +1.3 %. startup_cal runs at
-  10 ns, and the code sweeps, whose figures are ratios or margins of more
-  than 10 kHz, at 20 ns.
+  20 ns 99.83 kHz (+0.35 %) and 50 ns about +1.3 %. Every whole-circuit
+  run but supply uses 10 ns.
 - **CPU time of the reference clock.** A 4 MHz pulse source makes four
   breakpoints a cycle for the whole circuit and cost 870 CPU seconds per
   simulated millisecond. The reference is a clipped sine from a 1 kOhm source,
@@ -104,13 +103,20 @@ come from schematic simulation unless a note says otherwise.
   wander by 0.2 % from one period to the next at a fixed code (0.19 kHz
   standard deviation at 99.3 kHz with a 5 ns step, 0.016 kHz without), which
   read as trim steps of -0.25 to 2.9 kHz. Bypass is off.
-- **Spurious latch flip.** In one mismatch sample at ss_cold the latch's
+- **Spurious latch flips.** In one mismatch sample at ss_cold the latch's
   output jumped to 0.85 V and back within one 14 ns step while set and reset
   were both low, a 6 ns runt on clk_out that the code-61 measurement read as
-  112 kHz instead of 56 kHz. The latch's nodes, like the comparators', hold
-  less charge than the truncation tolerance. With trtol=1, which ngspice
-  already forces when XSPICE devices are in the deck, the runt is gone
-  (56.05 kHz), so every run now sets it.
+  112 kHz instead of 56 kHz. With trtol=1, which ngspice already forces when
+  XSPICE devices are in the deck, that runt was gone, but the drift run at tt
+  then showed a 3 ns runt at 131.5 us, again with set and reset low and chg
+  falling to 0.27 V for one step, and read 15.5 % of drift. Rerun with a
+  10 ns step, with Sparse instead of KLU, with reltol 1e-4 or with abstol
+  1e-14, the same stretch has no runt. The latch's nodes, like the
+  comparators', hold less charge than the truncation tolerance, so a long
+  step can land on a wrong solution. Every whole-circuit run now uses a
+  10 ns step and trtol=1, and freq.py fails a run that holds any high or low
+  pulse under 1 us inside its windows, so that a runt is never averaged into
+  a figure.
 - **Bridge port count.** An adc_bridge with eight inputs and seven outputs
   crashed ngspice in its digital library rather than reporting an error.
   Every bridge in the decks lists equal ports.
