@@ -53,7 +53,6 @@ save clk_out cal_done trim0 trim1 trim2 trim3 trim4 trim5
 * error's tolerance, so only the maximum step keeps their crossing delays
 * right: 10 ns reads the period 0.15 % short, 50 ns 1.3 %.
 tran 10n 1.3m 0 10n
-rusage totanalysis
 let osc = v(clk_out)
 let done = v(cal_done)
 set wr_singlescale

@@ -28,7 +28,6 @@ Xosc_load clk_out vss vss vdd vdd osc_in sky130_fd_sc_hd__buf_1
 .control
 save vdd clk_out i(Vsupply)
 tran 50n 350u 0 50n
-rusage totanalysis
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_first when v(clk_out)=$&half rise=12
 meas tran t_last when v(clk_out)=$&half rise=22

@@ -153,7 +153,6 @@ proc bench::transient {stop {record osc} {step 10n}} {
     set text ".control\n"
     append text "save clk_out\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
-    append text "rusage totanalysis\n"
     append text "let osc = v(clk_out)\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata $path osc\n"

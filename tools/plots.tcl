@@ -45,17 +45,17 @@ proc plot {path title xlabel ylabel series} {
         foreach {x y} [lindex $one 1] {lappend xs $x; lappend ys $y}
     }
     if {[llength $xs] < 2} {fail "no points for $path"}
-    set xmin [tcl::mathfunc::min {*}$xs]
-    set xmax [tcl::mathfunc::max {*}$xs]
-    set ymin [tcl::mathfunc::min {*}$ys]
-    set ymax [tcl::mathfunc::max {*}$ys]
+    set xmin [expr {double([tcl::mathfunc::min {*}$xs])}]
+    set xmax [expr {double([tcl::mathfunc::max {*}$xs])}]
+    set ymin [expr {double([tcl::mathfunc::min {*}$ys])}]
+    set ymax [expr {double([tcl::mathfunc::max {*}$ys])}]
     if {$ymax == $ymin} {set ymax [expr {$ymin + 1.0}]}
     set ystep [nice_step [expr {$ymax - $ymin}]]
     set ymin [expr {floor($ymin / $ystep) * $ystep}]
     set ymax [expr {ceil($ymax / $ystep) * $ystep}]
     set xstep [nice_step [expr {$xmax - $xmin}]]
 
-    set left 70
+    set left 85
     set right 620
     set top 40
     set bottom 340
@@ -64,7 +64,7 @@ proc plot {path title xlabel ylabel series} {
     for {set y $ymin} {$y <= $ymax + $ystep / 2} {set y [expr {$y + $ystep}]} {
         set py [expr {$bottom - ($y - $ymin) / ($ymax - $ymin) * ($bottom - $top)}]
         lappend draw -stroke #dddddd -draw "line $left,$py $right,$py"
-        lappend draw -stroke none -fill black -draw "text 8,[expr {$py + 4}] '[format %g $y]'" -fill none
+        lappend draw -stroke none -fill black -draw "text 30,[expr {$py + 4}] '[format %g $y]'" -fill none
     }
     for {set x [expr {ceil($xmin / $xstep) * $xstep}]} {$x <= $xmax} {set x [expr {$x + $xstep}]} {
         set px [expr {$left + ($x - $xmin) / ($xmax - $xmin) * ($right - $left)}]

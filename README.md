@@ -28,21 +28,62 @@ supply range is 1.5 to 1.98 V and the temperature range 0 to 70 C.
           +-------------+                            +---------+
 ```
 
-## Results
+## Datasheet
 
-Every figure below is from schematic simulation (no layout is drawn yet) with
-the estimated wire loads of `cells/runrc_analog.spice`, at tt (1.8 V, 27 C)
-unless the row says otherwise. Runs are `signoff sim signoff/runrc.toml
-BENCH --corner CORNER`; CPU seconds are those of that run on one core.
+Every figure below comes from schematic simulation, with the estimated wire
+loads of `cells/runrc_analog.spice`; no layout is drawn yet. The first table
+is at tt (1.8 V, 27 C).
 
-RESULTS_TABLE
+| Figure | Value | Bench, corner | Run seconds |
+|---|---|---|---|
+| Calibrated frequency, error from 100 kHz | 99.71 kHz, 0.29 % | startup_cal, tt | 895 |
+| Calibrated code | 39 | startup_cal, tt | |
+| Start-up time (first 8 periods within 2 %) | 22.4 us from the start of the ramp | startup_cal, tt | |
+| cal_done | 731 us | startup_cal, tt | |
+| Supply current, running, logic idle | 1.39 uA | supply, tt | 82 |
+| Trim range | 152.4 kHz (code 0) to 68.1 kHz (code 63) | trim, tt | 1527 |
+| Trim step | 1.18 to 1.60 kHz | trim, tt | |
+| Drift with the code frozen at 27 C and 1.8 V | 2.20 % | drift, tt | 1204 |
+| follower_hi, follower_lo phase margin | 69.5, 71.1 deg | follower_ac, tt | 3 |
+| PTAT loop phase margin | 83.7 deg | ptat_ac, tt | 4 |
+| PTAT start-up from a 20 us ramp | 22.2 us | ptat_start, tt | 85 |
+| t_hi, t_lo at the ramp slope with the latch load | 0.139, 0.156 us | delay, tt | 27 |
 
-The whole circuit with the logic co-simulated costs about CPU_PER_MS CPU
-seconds per simulated millisecond (`startup_cal` at tt), and about
-CPU_PER_MS_PLAIN without the logic and its reference clock (`trim`).
-`make test` took WALL_TIME of wall time on 8 cores.
+The other corners, from the same run:
 
-Rows still open, with their measured figures, are in `signoff/pending`.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cal_corners (cal_typical at tt) | 2 % (1.5 %) | 0.29 %, code 39 | 0.70 %, code 22 | 0.47 %, code 55 |
+| start_time | 200 us | 22.4 us | 27.5 us | 22.9 us |
+| drift | 4 % | 2.20 % | 2.23 % | 2.07 % |
+| drift_stretch (printed only) | 1.5 % | 2.20 % | 2.23 % | 2.07 % |
+| mismatch_cover, 20 fixed seeds | 0 kHz | | 2.40 kHz, worst sample | |
+| follower_hi_pm | 60 deg | 69.5 | 71.2 | 67.8 |
+| follower_lo_pm | 60 deg | 71.1 | 73.6 | 68.1 |
+| ptat_loop_pm | 60 deg | 83.7 | 83.6 | 83.9 |
+| ptat_start | 50 us | 22.2 us | 22.7 us | 21.9 us |
+
+The figures come from `make test` on a clean clone of this tree (8 cores,
+1533 s of wall time), except t_hi and t_lo, which come from
+`signoff sim signoff/runrc.toml delay --corner tt`, because no row uses the
+delay bench. Run seconds are the wall time of each bench's run inside that
+`make test`, on one core each with no more runs than cores, so they are close
+to CPU seconds. The whole circuit costs about 690 CPU seconds per simulated
+millisecond with the logic and its 4 MHz reference co-simulated
+(`startup_cal`) and about 530 without them (`trim`, `drift`). Every
+whole-circuit run but `supply` uses a 10 ns maximum step, which reads the
+period about 0.15 % short against a 5 ns step.
+
+![Frequency of each period through start-up and calibration](doc/plots/startup.png)
+![Frequency against trim code](doc/plots/trim.png)
+![Frozen-code frequency against temperature](doc/plots/drift.png)
+
+The plots are drawn by `tools/plots.tcl` from the same run.
+
+Rows and parts still open are in `signoff/pending`, which `make test`
+prints. The real-number model, the logic bench around it, the OpenROAD flow
+of the logic, the drawn timing core and the planted faults are not built
+yet.
 
 ## Getting started
 
@@ -53,7 +94,8 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 verdict, and only SIGNOFF PASS is signed off.
 
 Run the whole circuit from a supply ramp at tt, with the calibration logic
-co-simulated, and print the calibrated code and frequency:
+co-simulated, and print the calibrated code and frequency (about 15 minutes
+of one core):
 
     make demo
 
@@ -89,3 +131,12 @@ Run the tests (unit tests of the measurement and the logic, then
 The calibration logic holds its search in reset while cal_en and cal_done
 are both low, so a pause of cal_en during the search restarts it from the
 16-period wait. A new search after cal_done needs rst_n.
+
+The timing core will be drawn as one cell, runrc_core, holding ladder, ramp,
+comp_hi and comp_lo, so that the ladder's unit and the ramp's charge and
+reference units form one common-centroid group and the wiring between them
+is checked by LVS and extracted. Until then every row runs on the schematic.
+
+`ptat_ac` and `follower_ac` break their loops inside the cell files, on the
+subcircuits `ptat_loop`, `follower_hi_ota` and `follower_lo_ota`, so those
+two benches will keep simulating the schematic once the blocks are drawn.

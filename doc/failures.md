@@ -31,6 +31,11 @@ come from schematic simulation unless a note says otherwise.
   the 350 nA line, because its vbn leg is a full unit. A half-size leg
   should save about 75 nA and has not been tried.
 
+- **ramp over its current line** (open). The ramp draws 496 nA at tt
+  against 450 nA, because the dump node is held by a diode with a standing
+  1.25 I. The whole circuit still draws 1.39 uA at tt (supply row 3 uA,
+  stretch 1.5 uA).
+
 ## Ladder
 
 - **vh_tap settles slowly after the largest step** (open). With the first
