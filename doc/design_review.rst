@@ -23,8 +23,9 @@ stands in ``signoff/pending``.
        tt and 3.9 % at ss_cold.
      - breaks model_agreement
      - T_D = t_hi + t_lo and T = 2 (R2 C + T_D) in the budgets and the model.
-     - ``delay`` bench: the core's period equals
-       C dV (1/I_up + 1/I_dn) + 2 T_D within 0.06 % at tt (schematic).
+     - ``delay`` bench at tt (schematic): dV over each printed slope plus
+       2 (t_hi + t_lo) gives 9.318 us against the 9.312 us period it
+       measures (0.06 %).
        The model bench and the model's ideal-core test come with the model
        and are pending.
    * - 2

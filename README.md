@@ -36,17 +36,17 @@ is at tt (1.8 V, 27 C).
 
 | Figure | Value | Bench, corner | Run seconds |
 |---|---|---|---|
-| Calibrated frequency, error from 100 kHz | 99.71 kHz, 0.29 % | startup_cal, tt | 895 |
+| Calibrated frequency, error from 100 kHz | 99.71 kHz, 0.29 % | startup_cal, tt | 868 |
 | Calibrated code | 39 | startup_cal, tt | |
 | Start-up time (first 8 periods within 2 %) | 22.4 us from the start of the ramp | startup_cal, tt | |
 | cal_done | 731 us | startup_cal, tt | |
-| Supply current, running, logic idle | 1.39 uA | supply, tt | 82 |
-| Trim range | 152.4 kHz (code 0) to 68.1 kHz (code 63) | trim, tt | 1527 |
+| Supply current, running, logic idle | 1.39 uA | supply, tt | 78 |
+| Trim range | 152.4 kHz (code 0) to 68.1 kHz (code 63) | trim, tt | 1405 |
 | Trim step | 1.18 to 1.60 kHz | trim, tt | |
-| Drift with the code frozen at 27 C and 1.8 V | 2.20 % | drift, tt | 1204 |
-| follower_hi, follower_lo phase margin | 69.5, 71.1 deg | follower_ac, tt | 3 |
-| PTAT loop phase margin | 83.7 deg | ptat_ac, tt | 4 |
-| PTAT start-up from a 20 us ramp | 22.2 us | ptat_start, tt | 85 |
+| Drift with the code frozen at 27 C and 1.8 V | 2.20 % | drift, tt | 1321 |
+| follower_hi, follower_lo phase margin | 69.5, 71.1 deg | follower_ac, tt | 2 |
+| PTAT loop phase margin | 83.7 deg | ptat_ac, tt | 2 |
+| PTAT start-up from a 20 us ramp | 22.2 us | ptat_start, tt | 77 |
 | t_hi, t_lo at the ramp slope with the latch load | 0.139, 0.156 us | delay, tt | 27 |
 
 The other corners, from the same run:
@@ -64,13 +64,14 @@ The other corners, from the same run:
 | ptat_start | 50 us | 22.2 us | 22.7 us | 21.9 us |
 
 The figures come from `make test` on a clean clone of this tree (8 cores,
-1533 s of wall time), except t_hi and t_lo, which come from
+1417 s of wall time), except t_hi and t_lo, which come from
 `signoff sim signoff/runrc.toml delay --corner tt`, because no row uses the
 delay bench. Run seconds are the wall time of each bench's run inside that
 `make test`, on one core each with no more runs than cores, so they are close
-to CPU seconds. The whole circuit costs about 690 CPU seconds per simulated
+to CPU seconds. The whole circuit costs about 670 CPU seconds per simulated
 millisecond with the logic and its 4 MHz reference co-simulated
-(`startup_cal`) and about 530 without them (`trim`, `drift`). Every
+(`startup_cal`, 1.3 ms) and about 510 to 560 without them (`trim`, 2.78 ms;
+`drift`, 2.36 ms in five runs). Every
 whole-circuit run but `supply` uses a 10 ns maximum step, which reads the
 period about 0.15 % short against a 5 ns step.
 

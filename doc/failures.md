@@ -31,11 +31,6 @@ come from schematic simulation unless a note says otherwise.
   the 350 nA line, because its vbn leg is a full unit. A half-size leg
   should save about 75 nA and has not been tried.
 
-- **ramp over its current line** (open). The ramp draws 496 nA at tt
-  against 450 nA, because the dump node is held by a diode with a standing
-  1.25 I. The whole circuit still draws 1.39 uA at tt (supply row 3 uA,
-  stretch 1.5 uA).
-
 ## Ladder
 
 - **vh_tap settles slowly after the largest step** (open). With the first
@@ -87,6 +82,10 @@ come from schematic simulation unless a note says otherwise.
   14 fF and 25 to 35 ns of delay. The long channel is a series limiter
   instead.
 - **MIM edge capacitance.** 16.2 um units gave 2.139 pF. They are 16.05 um.
+- **ramp over its current line** (open). The ramp draws 496 nA at tt
+  against 450 nA, because the dump node is held by a diode with a standing
+  1.25 I. The whole circuit still draws 1.39 uA at tt (supply row 3 uA,
+  stretch 1.5 uA).
 
 ## Whole circuit
 
