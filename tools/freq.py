@@ -73,14 +73,21 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def check_runts(time, value, level, start, end, width=RUNT_WIDTH):
+def all_edges(time, value, level):
+    return np.sort(np.concatenate([crossings(time, value, level, "rise"), crossings(time, value, level, "fall")]))
+
+
+def check_edges(edges, start, end, width=RUNT_WIDTH):
     """Fail on any high or low pulse shorter than width between start and end."""
-    edges = np.sort(np.concatenate([crossings(time, value, level, "rise"), crossings(time, value, level, "fall")]))
     edges = edges[(edges >= start) & (edges <= end)]
     short = np.nonzero(np.diff(edges) < width)[0]
     if len(short):
         at = edges[short[0]]
         raise MeasureError(f"runt on the clock at {at * 1e6:.3f} us, {(edges[short[0] + 1] - at) * 1e9:.1f} ns wide")
+
+
+def check_runts(time, value, level, start, end, width=RUNT_WIDTH):
+    check_edges(all_edges(time, value, level), start, end, width)
 
 
 def first_steady(rises, count=STEADY_PERIODS, spread=STEADY_SPREAD, before=math.inf):
@@ -170,9 +177,10 @@ def read_slots(path):
 
 def slot_frequencies(table, slots, level, periods=1, path="waveform"):
     rises = crossings(table["time"], column(table, "osc", path), level)
+    edges = all_edges(table["time"], table["osc"], level)
     found = []
     for code, start, end in slots:
-        check_runts(table["time"], table["osc"], level, start, end)
+        check_edges(edges, start, end)
         found.append((code, slot_frequency(rises, start, end, periods)))
     return found
 

@@ -111,15 +111,13 @@ plot [file join $out trim.png] "Frequency against trim code, tt, 1.8 V, 27 C (sc
 set series {}
 foreach corner {tt ss_cold ff_hot} {
     set drift [figures [file join $runs drift $corner command.log]]
-    foreach vdd {1.5 1.8 1.98} {
-        set points {}
-        foreach temp {0 27 70} {
-            set name f_${temp}c_[string map {. p} $vdd]v_khz
-            if {![dict exists $drift $name]} {fail "drift run at $corner has no $name"}
-            lappend points $temp [dict get $drift $name]
-        }
-        if {$vdd == 1.8} {lappend series [list "$corner, code [dict get $drift code_frozen]" $points]}
+    set points {}
+    foreach temp {0 27 70} {
+        set name f_${temp}c_1p8v_khz
+        if {![dict exists $drift $name]} {fail "drift run at $corner has no $name"}
+        lappend points $temp [dict get $drift $name]
     }
+    lappend series [list "$corner, code [dict get $drift code_frozen]" $points]
 }
 plot [file join $out drift.png] "Frozen-code frequency against temperature, 1.8 V (schematic)" \
     "temperature (C)" "frequency (kHz)" $series
