@@ -6,7 +6,9 @@ cases through it at the worst corner. The table keeps each finding with its
 failing case, its severity, the fix we took and the test or run that shows
 it. A second review of the plan added findings 17 and 18. Where a test
 belongs to a part that is not built yet, the table says so and the part
-stands in ``signoff/pending``.
+stands in ``signoff/pending``. Figures in the failing-case and fix columns
+are the review's arithmetic on the kit's models and the plan, not
+simulation; a figure in the test column names the bench that made it.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,15 @@
 # Design failures
 
-Each failure met while building runrc, with its cause and the fix. Figures
-come from schematic simulation unless a note says otherwise.
+Each failure met while building runrc, with its cause and the fix. Every
+figure here comes from schematic simulation. Figures under Bias come from
+`signoff sim` runs of ptat_start and follower_ac, those under Ladder from
+ladder_dc and design decks of one switch or path, those under Timing core
+from the delay bench, and those under Whole circuit from copies of the
+startup_cal, trim, drift and mismatch decks rerun with other solver settings
+(code 0 or code 39 at tt, the drift run at tt, mismatch sample 12 at
+ss_cold). The design decks and the copies were kept outside the project, at
+the corner each note gives; all figures were taken before the last
+clean-clone run, whose own figures are in the README.
 
 ## Bias
 
