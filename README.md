@@ -63,11 +63,13 @@ The other corners, from the same run:
 | ptat_loop_pm | 60 deg | 83.7 | 83.6 | 83.9 |
 | ptat_start | 50 us | 22.2 us | 22.7 us | 21.9 us |
 
-The figures come from `make test` on a clean clone of this tree (8 cores,
-1417 s of wall time), except t_hi and t_lo, which come from
+The figures come from `make test` on a clean clone of commit 9706eb5 (8
+cores, 1417 s of wall time); a later clean-clone run of 1d853f2, whose
+changes since are comments and a faster runt check, gave the same figures in
+1309 s. t_hi and t_lo are the exception: they come from
 `signoff sim signoff/runrc.toml delay --corner tt`, because no row uses the
-delay bench. Run seconds are the wall time of each bench's run inside that
-`make test`, on one core each with no more runs than cores, so they are close
+delay bench. Run seconds are the wall time of each bench's run inside the
+9706eb5 run, on one core each with no more runs than cores, so they are close
 to CPU seconds. The whole circuit costs about 670 CPU seconds per simulated
 millisecond with the logic and its 4 MHz reference co-simulated
 (`startup_cal`, 1.3 ms) and about 510 to 560 without them (`trim`, 2.78 ms;
