@@ -12,7 +12,7 @@ bptat ptat 0 v = 8.617333e-5 * (temper + 273.15) * 2.0794415
 vsense ptat r1_top 0
 xr1 r1_top 0 0 sky130_fd_pr__res_high_po w=0.35 l=360.1
 fbias vbp 0 vsense 1
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CODE SEQUENCE
 * Code 0 until 100 us, code 63 until 200 us, code 0 until 300 us, then a
@@ -97,8 +97,8 @@ let step_max = -1e9
 echo "code  r2_mohm  step_over_law"
 let k = 1
 while k < 64
-  let law_high = (1 / (2 * (145e3 - 1.25e3 * k)) - 0.6u) / 2.1p
-  let law_low = (1 / (2 * (145e3 - 1.25e3 * (k - 1))) - 0.6u) / 2.1p
+  let law_high = (1 / (2 * (158e3 - 1.55e3 * k)) - 0.46u) / 2.08p
+  let law_low = (1 / (2 * (158e3 - 1.55e3 * (k - 1))) - 0.46u) / 2.08p
   let ratio = (r2[k] - r2[k - 1]) / (law_high - law_low)
   if ratio < step_min
     let step_min = ratio
@@ -126,7 +126,7 @@ end
 
 * SETTLING
 * Settled means within a tenth of the code step at the new code, which is
-* 0.125 kHz at typical. The count error is the mean error over the eight
+* 0.155 kHz at typical. The count error is the mean error over the eight
 * periods that the calibration counts after one discarded period.
 let final_up = -1
 let final_down = -1

@@ -12,13 +12,13 @@ xq2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight, ratio 8 sets p
 xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight, ratio 8 sets phi_t ln 8
 xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight, ratio 8 sets phi_t ln 8
 
-xr1a b r1x vss sky130_fd_pr__res_high_po w=0.35 l=90.4 $ four segments give R1 for 150 nA at tt
-xr1b r1x r1y vss sky130_fd_pr__res_high_po w=0.35 l=90.4 $ same segment as xr1a
-xr1c r1y r1z vss sky130_fd_pr__res_high_po w=0.35 l=90.4 $ same segment as xr1a
-xr1d r1z e2 vss sky130_fd_pr__res_high_po w=0.35 l=90.4 $ same segment as xr1a
+xr1a b r1x vss sky130_fd_pr__res_high_po_0p35 l=90.4 $ four segments give R1 for 150 nA at tt
+xr1b r1x r1y vss sky130_fd_pr__res_high_po_0p35 l=90.4 $ same segment as xr1a
+xr1c r1y r1z vss sky130_fd_pr__res_high_po_0p35 l=90.4 $ same segment as xr1a
+xr1d r1z e2 vss sky130_fd_pr__res_high_po_0p35 l=90.4 $ same segment as xr1a
 
-xma a gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmb b gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xma a gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as every copy of I
+xmb b gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as every copy of I
 
 * OTA
 * B drives the diode side of the mirror, so ota_out rises when B is above A
@@ -29,7 +29,7 @@ xm4 ota_out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest sink, 65 nA
 
 * VBN LEG
-xmn vbn gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmn vbn gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias leg for the sinks, outside the matched group
 xmd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference diode for every sink
 
 * START-UP

@@ -3,27 +3,24 @@
 * BIAS
 Xptat vdd vss vbp vbn ptat
 
-* THRESHOLDS
-Xladder vdd vss vbp trim0 trim1 trim2 trim3 trim4 trim5 vh_tap vl_tap ladder
+* TIMING CORE
+Xcore vdd vss vbp vbn trim0 trim1 trim2 trim3 trim4 trim5 vh_tap vl_tap vh vl chg chg_b set reset runrc_core
+
+* FOLLOWERS AND LATCH
 Xfollower_hi vdd vss vbn vh_tap vh follower_hi
 Xfollower_lo vdd vss vbp vl_tap vl follower_lo
-
-* TIMING CORE
-Xcomp_hi vdd vss vbp vbn vc vh reset comp_hi
-Xcomp_lo vdd vss vbp vc vl set comp_lo
 Xlatch vdd vss set reset chg chg_b clk_out latch
-Xramp vdd vss vbp chg chg_b vc ramp
 
 * WIRE LOADS
-* Estimates for a core of about 150 um by 150 um, metal 1 and 2 at about
-* 0.1 fF/um with fringe. vbp runs to every unit copy.
+* Estimates for the wires between runrc_core and the other blocks, metal 1
+* and 2 at about 0.1 fF/um with fringe. The nets inside the core come with
+* its extraction.
 Cw_vbp vbp vss 60f
 Cw_vbn vbn vss 25f
 Cw_vh_tap vh_tap vss 10f
 Cw_vl_tap vl_tap vss 10f
 Cw_vh vh vss 20f
 Cw_vl vl vss 20f
-Cw_vc vc vss 20f
 Cw_set set vss 5f
 Cw_reset reset vss 5f
 Cw_chg chg vss 10f

@@ -181,6 +181,30 @@ class StartupFile(unittest.TestCase):
         self.assertIn("cal_done never rose", result.stderr)
 
 
+class StartFile(unittest.TestCase):
+
+    def test_known_start_and_frequency(self):
+        vdd = 1.5
+        time, osc = square(80e3, 300e-6, vdd=vdd, start=42e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "start.txt")
+            write_table(path, ["time", "osc"], [time, osc])
+            result = run_script("start", path, "--vdd", str(vdd))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["t_osc_us"]), 42.0, delta=0.2)
+        self.assertAlmostEqual(float(figures["f_khz"]), 80.0, delta=0.05)
+
+    def test_too_few_periods_fail(self):
+        time, osc = square(100e3, 60e-6, start=10e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "start.txt")
+            write_table(path, ["time", "osc"], [time, osc])
+            result = run_script("start", path, "--vdd", "1.8")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("within 2%", result.stderr)
+
+
 class PeriodsFile(unittest.TestCase):
 
     def test_each_period_is_listed(self):

@@ -97,7 +97,7 @@ proc bench::schedule {codes periods_per_code settle expected} {
 
 # Frequency law of the ladder at typical, in Hz.
 proc bench::law {code} {
-    return [expr {145e3 - 1.25e3 * $code}]
+    return [expr {158e3 - 1.55e3 * $code}]
 }
 
 # RUNNING

@@ -207,6 +207,17 @@ def startup(args):
     print(f"cal_code = {code_at(table, time[-1], level, path=args.file)}")
 
 
+def start(args):
+    table = read_table(args.file)
+    level = args.vdd / 2.0
+    time = table["time"]
+    rises = crossings(time, column(table, "osc", args.file), level)
+    t_osc = first_steady(rises)
+    check_runts(time, table["osc"], level, t_osc, time[-1])
+    print(f"t_osc_us = {t_osc * 1e6:.4f}")
+    print(f"f_khz = {mean_frequency(rises, t_osc) / 1e3:.5f}")
+
+
 def trim(args):
     table = read_table(args.file)
     found = slot_frequencies(table, read_slots(args.slots), args.vdd / 2.0, args.periods, args.file)
@@ -263,6 +274,11 @@ def main(argv=None):
     one.add_argument("file")
     one.add_argument("--vdd", type=float, required=True)
     one.set_defaults(run=startup)
+
+    one = commands.add_parser("start", help="start-up time and first steady frequency of a fixed-code run")
+    one.add_argument("file")
+    one.add_argument("--vdd", type=float, required=True)
+    one.set_defaults(run=start)
 
     one = commands.add_parser("trim", help="frequency per code of a stepped run, and its steps")
     one.add_argument("file")
