@@ -1,13 +1,22 @@
 source [file join [file dirname [info script]] .. tools bench.tcl]
 
 # Codes 2 and 61 in one run: two codes spare at each end of the trim range.
+# With --passives low the corner's resistor and capacitor sections are
+# swapped for the low ones, which at ss_cold gives the crossing of slow
+# transistors with low passives at 0 C and 1.5 V.
 bench::main {
-    set settle 150e-6
+    set header [bench::header]
+    if {$argv eq "--passives low"} {
+        set header [bench::low_passives $header]
+    } elseif {$argv ne ""} {
+        error "unknown arguments '$argv': the only option is --passives low"
+    }
+    set settle 90e-6
     set low_end [expr {$settle + 5.0 / [bench::law 2] * 1.4}]
     set stop [expr {$low_end + 5.0 / [bench::law 61] * 1.4}]
     set steps [list {0 2} [list $low_end 61]]
     set slots [list [list 2 [expr {$settle * 0.5}] $low_end] [list 61 $low_end $stop]]
-    set figures [bench::stepped ends "runrc mismatch sample, codes 2 and 61" [bench::header] \
+    set figures [bench::stepped ends "runrc mismatch sample, codes 2 and 61" $header \
         $steps $slots $stop cover --vdd [bench::setting SIGNOFF_VDD] --periods 2]
     dict for {name value} $figures {puts "$name = $value"}
 }

@@ -37,6 +37,23 @@ proc bench::header {{temp ""} {vdd ""}} {
     return [join $lines \n]
 }
 
+# The same header with the low resistor and capacitor sections of the kit in
+# place of the corner's own.
+proc bench::low_passives {header} {
+    set count 0
+    foreach {pattern replacement} {
+        {parameters_res_(nom|high)\.spice} parameters_res_low.spice
+        {parameters_cap_(nom|high)\.spice} parameters_cap_low.spice
+        {res_(typical|high)__cap_(typical|high)} res_low__cap_low
+    } {
+        incr count [regsub -all $pattern $header $replacement header]
+    }
+    if {$count < 4} {
+        error "the corner's header names $count passive sections where 4 were expected"
+    }
+    return $header
+}
+
 # CIRCUIT
 # Oscillator with its trim driven from bench sources through the logic's
 # output buffers. code_steps is a list of {time code} pairs.
