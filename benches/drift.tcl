@@ -10,8 +10,8 @@ bench::main {
     # Frequency falls almost linearly with the code, so a coarse run gives the
     # neighbourhood and a fine run the nearest code. Slots are long enough for
     # the slow process, which runs about 20 % below the typical law.
-    set coarse {0 9 18 27 36 45 54 63}
-    lassign [bench::schedule $coarse 4.2 100e-6 bench::law] steps slots stop
+    set coarse {0 16 32 48 63}
+    lassign [bench::schedule $coarse 4.2 70e-6 bench::law] steps slots stop
     set found [bench::stepped coarse "runrc drift, coarse code sweep at 27 C and 1.8 V" [bench::header 27 1.8] \
         $steps $slots $stop trim --vdd 1.8]
     set estimate 63
@@ -33,16 +33,27 @@ bench::main {
     for {set code [expr {$estimate - 1}]} {$code <= $estimate + 1} {incr code} {
         if {$code >= 0 && $code <= 63} {lappend fine $code}
     }
-    lassign [bench::schedule $fine 5.5 100e-6 bench::law] steps slots stop
+    lassign [bench::schedule $fine 5.5 70e-6 bench::law] steps slots stop
     set found [bench::stepped fine "runrc drift, fine code sweep at 27 C and 1.8 V" [bench::header 27 1.8] \
         $steps $slots $stop trim --vdd 1.8 --periods 2]
     set code [dict get $found code_nearest]
+    # At an edge of the fine sweep, 100 kHz must lie between that code and
+    # its inner neighbour, or a nearer code may lie outside the sweep.
+    foreach {edge inner} [list [lindex $fine 0] [lindex $fine 1] [lindex $fine end] [lindex $fine end-1]] {
+        if {$code == $edge && $edge != 0 && $edge != 63} {
+            set outer_side [expr {[dict get $found f_code${edge}_khz] > 100.0}]
+            set inner_side [expr {[dict get $found f_code${inner}_khz] > 100.0}]
+            if {$outer_side == $inner_side} {
+                error "100 kHz lies beyond code $edge, outside the fine sweep [join $fine ,]"
+            }
+        }
+    }
     puts "code_frozen = $code"
 
     # FROZEN CODE OVER TEMPERATURE AND SUPPLY
     set levels {1.5 1.8 1.98}
-    set settle 100e-6
-    set segment 150e-6
+    set settle 70e-6
+    set segment 130e-6
     set profile "0 0 20u 1.5"
     set starts [list $settle]
     set ends [list [expr {$settle + $segment}]]

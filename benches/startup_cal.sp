@@ -46,8 +46,16 @@ Xbuf_trim1 trim1_a vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
 Xbuf_trim0 trim0_a vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
 Cdone cal_done vss 5f
 
+* END OF RUN
+* The run stops once done_late passes 0.6 V, 144 to 204 us after cal_done
+* over the supply range, which leaves the ten periods that the measurement
+* needs after cal_done. The RC is part of the testbench, not of the IP.
+Rlate cal_done done_late 400k
+Clate done_late vss 1n
+
 .control
-save clk_out cal_done trim0 trim1 trim2 trim3 trim4 trim5
+save clk_out cal_done done_late trim0 trim1 trim2 trim3 trim4 trim5
+stop when v(done_late) > 0.6
 
 * The nanoamp comparators' nodes hold less charge than the truncation
 * error's tolerance, so only the maximum step keeps their crossing delays
