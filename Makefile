@@ -4,9 +4,9 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 RTL := rtl/runrc_cal.sv
 
-.PHONY: all rtl ladder test unit signoff demo pending clean
+.PHONY: all rtl ladder layout layout_plot test unit signoff demo pending clean
 
-all: rtl
+all: rtl layout
 
 # LOGIC
 rtl: build/rtl/runrc_cal.vvp build/rtl/runrc_cal_tb.vvp
@@ -27,6 +27,23 @@ build/ladder.spice: tools/ladder_taps.tcl
 	@mkdir -p $(@D)
 	tclsh tools/ladder_taps.tcl > $@
 
+# DRAWN CORE
+# Magic reports a script error and still exits 0, so the log is searched and
+# the GDS removed first.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := cells/runrc_core.spice cells/ladder.spice cells/ramp.spice cells/comp_hi.spice cells/comp_lo.spice
+
+layout: build/layout/runrc_core.gds
+
+build/layout/runrc_core.gds: layout/runrc_core.tcl $(CORE_CELLS)
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) layout/runrc_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then grep -A2 "^Error" build/layout/magic.log; rm -f $@; exit 1; fi
+
+layout_plot: build/layout/runrc_core.gds
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/plots/runrc_core.png
+
 # TESTS
 test: unit signoff pending
 
@@ -35,7 +52,7 @@ unit: rtl build/ladder.spice
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/ except the included limits.
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "--- signoff run $$config"; signoff run $$config; done
 
