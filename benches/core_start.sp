@@ -30,7 +30,7 @@ save clk_out
 
 * The 10 ns maximum step keeps the comparators' crossing delays right, as in
 * startup_cal.
-tran 10n 150u 0 10n
+tran 10n 200u 0 10n
 let osc = v(clk_out)
 set wr_singlescale
 set wr_vecnames

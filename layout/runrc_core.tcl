@@ -39,7 +39,7 @@ proc read_cells {files} {
 }
 read_cells [lmap name {ladder ramp comp_hi comp_lo} {file join $root cells $name.spice}]
 
-# Nets of a device in core terms: d g s for a MOS, a b for a resistor.
+# Comparator ports in core terms. Their inner nets take hi_ or lo_.
 set rename(comp_hi) {inp vc inn vh out reset vdd vdd vss vss vbp vbp vbn vbn}
 set rename(comp_lo) {inp vc inn vl out set vdd vdd vss vss vbp vbp}
 proc net_of {block node} {
@@ -244,8 +244,9 @@ proc draw_channel {channel} {
 }
 
 # ROWS
-# Items are placed left to right: {mos KEY top d|s}, {dummy MODEL W L NET},
-# {ntap} and {ptap}, or {gap UM}. Each run of p items shares one n-well.
+# Items are placed left to right: {mos KEY d|s [FINGERS]}, whose named
+# terminal goes up, {dummy MODEL W L NET NAME}, {ntap}, {ptap} or {gap UM}.
+# Each run of p items shares one n-well.
 proc row {above below x yc items} {
     set tap_half [expr {[row_half $items] - 0.4}]
     set wells {}
