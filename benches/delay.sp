@@ -7,7 +7,8 @@ Vsense vdd vdd_core 0
 
 * BIAS AND THRESHOLDS
 * I, vl and vh follow the corner's temperature (0, 27 or 70 C) rather than vdd, so that a
-* supply sweep at 27 C keeps the typical bias. The capacitors stand for the other gates on each line.
+* supply sweep at 27 C keeps the typical bias. vh sits at the lowest code, where the threshold swing
+* is smallest. The capacitors stand for the other gates on each line.
 Bbias_p vbp 0 I = min(time/2u, 1) * (temper < 13 ? 120n : (temper > 48 ? 200n : 150n))
 Bbias_n vdd vbn I = min(time/2u, 1) * (temper < 13 ? 120n : (temper > 48 ? 200n : 150n))
 XMbias_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,8 +16,8 @@ XMbias_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps
 Cvbp vbp vdd 1.5p
 Cvbn vbn 0 0.3p
 
-Bvh vh_source 0 V = temper < 13 ? 0.66 : (temper > 48 ? 0.88 : 0.81)
-Bvl vl_source 0 V = temper < 13 ? 0.455 : (temper > 48 ? 0.572 : 0.50)
+Bvh vh_source 0 V = temper < 13 ? 0.62 : (temper > 48 ? 0.79 : 0.68)
+Bvl vl_source 0 V = temper < 13 ? 0.41 : (temper > 48 ? 0.52 : 0.45)
 Rvh vh_source vh 10k
 Cvh vh 0 15f
 Rvl vl_source vl 10k
