@@ -54,23 +54,25 @@ cvbn vbn vss 10f
 
 * NEXT STAGES
 * Each follower drives a comparator input device and 15 fF of wire. The
-* device is biased as in the comparator, its source on a tail current.
+* device is sized and biased as in the comparator, its source on a tail current.
 .subckt load_hi vdd vss vbn in
-xin vdd in tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin vdd in tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwire in vss 15f
 .ends load_hi
 
 .subckt load_lo vdd vss vbp in
-xin vss in tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin vss in tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwire in vss 15f
 .ends load_lo
 
 * LOOPS
-* Both ends of each input range. The 2 MOhm source stands for the ladder
-* tap and its gate tree.
+* Both ends of each input range, and vh at the top of its range for the
+* corner's temperature at the corner's supply and at 1.5 V. The 2 MOhm source
+* stands for the ladder tap and its gate tree.
 vdd vdd 0 {vdd}
+vdd_low vdd_low 0 1.5
 
 xbias1 vdd 0 vbp1 vbn1 bias
 vsrc1 src1 0 0.66
@@ -104,6 +106,22 @@ vprobe4 inn4 out4 dc 0 ac 1
 iprobe4 0 inn4 dc 0 ac 0
 xload4 vdd 0 vbp4 out4 load_lo
 
+xbias5 vdd 0 vbp5 vbn5 bias
+bsrc5 src5 0 V = temper < 13 ? 0.93 : (temper > 48 ? 1.20 : 1.03)
+xsrc5 src5 inp5 0 sky130_fd_pr__res_high_po w=0.35 l=2005
+xhi5 vdd 0 vbn5 inp5 inn5 out5 follower_hi_ota
+vprobe5 inn5 out5 dc 0 ac 1
+iprobe5 0 inn5 dc 0 ac 0
+xload5 vdd 0 vbn5 out5 load_hi
+
+xbias6 vdd_low 0 vbp6 vbn6 bias
+bsrc6 src6 0 V = temper < 13 ? 0.93 : (temper > 48 ? 1.20 : 1.03)
+xsrc6 src6 inp6 0 sky130_fd_pr__res_high_po w=0.35 l=2005
+xhi6 vdd_low 0 vbn6 inp6 inn6 out6 follower_hi_ota
+vprobe6 inn6 out6 dc 0 ac 1
+iprobe6 0 inn6 dc 0 ac 0
+xload6 vdd_low 0 vbn6 out6 load_hi
+
 .control
 save all
 op
@@ -112,17 +130,21 @@ alter @vprobe1[acmag] = 0
 alter @vprobe2[acmag] = 0
 alter @vprobe3[acmag] = 0
 alter @vprobe4[acmag] = 0
+alter @vprobe5[acmag] = 0
+alter @vprobe6[acmag] = 0
 alter @iprobe1[acmag] = 1
 alter @iprobe2[acmag] = 1
 alter @iprobe3[acmag] = 1
 alter @iprobe4[acmag] = 1
+alter @iprobe5[acmag] = 1
+alter @iprobe6[acmag] = 1
 ac dec 40 10 1g
 
 * PHASE MARGIN
 * A loop reads -999 when its gain is below unity at the lowest frequency,
 * never falls below unity, or is positive feedback at DC.
 let index = vector(length(frequency))
-foreach n 1 2 3 4
+foreach n 1 2 3 4 5 6
   let tv = -ac1.v(out$n) / ac1.v(inn$n)
   let ix = ac2.i(vprobe$n)
   let ti = ix / (1 - ix)
@@ -151,17 +173,21 @@ foreach n 1 2 3 4
   set offset$n = "$&offset"
   set gain$n = "$&dcgain"
 end
-let pm_hi_deg = min($pm1, $pm2)
+let pm_hi_deg = min(min($pm1, $pm2), min($pm5, $pm6))
 let pm_lo_deg = min($pm3, $pm4)
 print pm_hi_deg pm_lo_deg
 echo "pm_hi_low_deg = $pm1"
 echo "pm_hi_high_deg = $pm2"
 echo "pm_lo_low_deg = $pm3"
 echo "pm_lo_high_deg = $pm4"
+echo "pm_hi_top_deg = $pm5"
+echo "pm_hi_top_1v5_deg = $pm6"
 echo "offset_hi_low_mv = $offset1"
 echo "offset_hi_high_mv = $offset2"
 echo "offset_lo_low_mv = $offset3"
 echo "offset_lo_high_mv = $offset4"
+echo "offset_hi_top_mv = $offset5"
+echo "offset_hi_top_1v5_mv = $offset6"
 echo "gain_hi_low_db = $gain1"
 echo "gain_lo_low_db = $gain3"
 .endc
