@@ -3,13 +3,13 @@
 
 * INPUT STAGE
 XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest sink, 0.42 I
-XMin_p stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, most gm per nA
-XMin_n mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, most gm per nA
-XMload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate on the mirror pole
-XMload_o stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as diode
+XMin_p stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, 32 um2 of gate for matching
+XMin_n mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMin_p
+XMload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and strongly inverted for matching, longer slows t_hi past 0.35 us
+XMload_o stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as diode
 
 * GAIN STAGE
-XMgain stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as load, no systematic offset
+XMgain stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate on stage1, its offset divides by the first stage's gain
 XMsink_a stage2 vbn sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked pair, 0.21 I
 XMsink_b sink vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked pair, 0.21 I
 
