@@ -1,12 +1,19 @@
 .subckt follower_hi_ota vdd vss vbn inp inn out
 
 * INPUT PAIR
-xm1 mir inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, gm near its limit
-xm2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm1
+xm1 mir inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, 48 um2 of gate for matching
+xm2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xm1
 
 * MIRROR LOAD
-xm3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short, keeps the mirror pole above unity gain
-xm4 out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xm3
+* Each load is two devices in series, because the lvt models have no bin for
+* W=0.42 beyond L=20. A long, strongly inverted load adds little offset.
+xm3a xm3_mid mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ upper half of a 0.42/30 diode
+xm3b mir mir xm3_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lower half
+xm4a xm4_mid mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xm3a
+xm4b out mir xm4_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xm3b
+
+* OUTPUT CAPACITOR
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05 $ about 0.5 pF, dominant pole well below the slow mirror pole
 
 * TAIL
 * Two narrow sinks in series halve the narrowest single sink to 30 nA.
