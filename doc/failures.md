@@ -35,6 +35,19 @@ clean-clone run, whose own figures are in the README.
   the period over the supply range against a 0.6 % share in the drift
   budget. A mirror of L=4 cut it only to 11 mV/V and cost 5 degrees of
   margin. The drift row is the judge.
+- **Follower phase margin with long loads.** Mirror loads of L=20, sized for
+  offset, left 50 degrees at tt (follower_ac, records/runrc_records.toml),
+  because the mirror pole fell near the loop's unity-gain frequency. A 0.5 pF
+  MIM at each follower output now sets the dominant pole well below it: 69
+  and 74 degrees at tt, 72 and 78 at ss_cold, 66 and 70 at ff_hot (high and
+  low follower, worst case of each).
+- **No lvt model at W=0.42, L=30.** nfet_01v8_lvt and pfet_01v8_lvt at
+  W=0.42, L=30 stopped ngspice with "could not find a valid modelname" at
+  ss_cold, while L=20 ran. Each follower load is two devices in series.
+- **follower_lo tail out of saturation.** A pfet_01v8 pair of W=10 L=8 left
+  the tail source 0.13 V against a vdsat of 0.16 V at ss_cold with vl at
+  0.41 V, and the tail carried 21 nA (design deck of the offset chain). A
+  pair of W=20 L=4, the same area, leaves 0.19 V and 24 nA.
 - **ptat over its current budget** (open). ptat draws 522 nA at tt against
   the 350 nA line, because its vbn leg is a full unit. A half-size leg
   should save about 75 nA and has not been tried.
@@ -89,6 +102,29 @@ clean-clone run, whose own figures are in the README.
 - **Long-channel inverter gates.** L=4 gates on the second-stage node added
   14 fF and 25 to 35 ns of delay. The long channel is a series limiter
   instead.
+- **Matched gain stage on long loads.** With the comparator loads and XMgain
+  all at W=0.42 L=20, t_hi and t_lo rose to 1.15 and 1.18 us at tt (delay,
+  records/runrc_records.toml), because stage1 has to swing about a Vsg onto
+  the large XMgain gate. XMgain stays W=0.42 L=1, and its mismatch is divided
+  by the first stage's gain.
+- **Standard-Vt pair in comp_lo.** A pfet_01v8 pair of W=4 L=10 gave t_lo of
+  1.14 us at ss_cold, because the tail rose near vdd and starved the tail
+  copies. comp_lo keeps an lvt pair with its well on the tail.
+- **comp_lo offset against t_lo** (open). t_lo grows with the pair's area.
+  At tt, W=4 L=4 with loads of L=16 gave 0.40 us, W=8 L=3 with L=12 gave
+  0.37 us (4.2 mV sigma at ss_cold) and W=8 L=2 with L=8 gave 0.30 us
+  (5.3 mV). The cell holds W=8 L=2 with L=10: 4.8 mV sigma at ss_cold and
+  4.5 mV at ff_hot (offset, 40 samples) against 2.5 mV, t_lo 0.32 us at tt.
+  Meeting both needs more than sizing, for example a clamp that keeps stage1
+  off the rail between crossings.
+- **Comparator gates on vc** (open). The larger pairs add about 5 % to the
+  ramp capacitance (up slope 0.0711 to 0.0675 V/us at tt, delay bench), and
+  the period at tt grew from 7.08 to 8.09 us with the longer crossings.
+- **Sample order.** comp_hi read 2.71 mV and then 2.05 mV sigma at ss_cold
+  (offset, 40 samples) with its own sizes unchanged, after the followers
+  gained devices. Devices added ahead of a cell change the random draws its
+  devices get, so a sigma over 40 samples moves by its own spread (about
+  11 %) when another cell changes. Sizes are compared in one run.
 - **MIM edge capacitance.** 16.2 um units gave 2.139 pF. They are 16.05 um.
 - **ramp over its current line** (open). The ramp draws 496 nA at tt
   against 450 nA, because the dump node is held by a diode with a standing
