@@ -1,5 +1,11 @@
 timing core free-running: ramp, comp_hi, comp_lo and latch
 
+* The three blocks of runrc_core are read as schematics, because the core
+* is drawn as one cell and its extraction holds no block of its own.
+.include $ROOT/cells/ramp.spice
+.include $ROOT/cells/comp_hi.spice
+.include $ROOT/cells/comp_lo.spice
+
 * SUPPLY
 * Vsense feeds the four blocks alone, so the bias diodes stay out of idd_core_ua.
 Vdd vdd 0 pwl(0 0 2u {vdd})

@@ -57,9 +57,9 @@ xdut vdd_ladder 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 vh_tap vl_tap ladder
 * Each input device is connected as in its follower, with half the tail
 * current, because its tail follows the input and bootstraps most of the
 * gate capacitance. The grounded gate would load the tap with 60 fF.
-xload_high vdd vh_tap tail_high 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_high vdd vh_tap tail_high 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 itail_high tail_high 0 15n
-xload_low 0 vl_tap tail_low vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_low 0 vl_tap tail_low tail_low sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 itail_low vdd tail_low 15n
 cwire_high vh_tap 0 10f
 cwire_low vl_tap 0 10f
