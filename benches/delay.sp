@@ -1,5 +1,9 @@
 timing core free-running: ramp, comp_hi, comp_lo and latch
 
+.include $ROOT/cells/ramp.spice
+.include $ROOT/cells/comp_hi.spice
+.include $ROOT/cells/comp_lo.spice
+
 * SUPPLY
 * Vsense feeds the four blocks alone, so the bias diodes stay out of idd_core_ua.
 Vdd vdd 0 pwl(0 0 2u {vdd})

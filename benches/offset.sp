@@ -1,5 +1,8 @@
 input-referred offsets of comp_hi, comp_lo, follower_hi and follower_lo
 
+.include $ROOT/cells/comp_hi.spice
+.include $ROOT/cells/comp_lo.spice
+
 * RAMP AND LEVELS
 * The taps follow the corner's temperature (0, 27 or 70 C). The fast chain holds
 * vh at the lowest code, where the threshold swing is smallest, the top chain at
