@@ -3,10 +3,22 @@
 * INPUT STAGE
 XMtail_a tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two narrow copies, 0.42 I
 XMtail_b tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two narrow copies, 0.42 I
-XMin_p stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, well on the tail, more area slows t_lo past 0.35 us
-XMin_n mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMin_p
-XMload_d mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for matching, longer slows t_lo
-XMload_o stage1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as diode
+XMin_p stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ standard Vt for matching, wide for tail headroom at 1.5 V, 0 C
+XMin_n mirror inn tail tail sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as XMin_p
+XMload_d mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt for matching
+XMload_o stage1 mirror vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as diode
+
+* STAGE1 CLAMP
+* Between crossings the clamp holds stage1 a little below the gain stage's
+* threshold, and the mirror at its balanced level, so a crossing no longer
+* slews stage1 up from vss. The clamp's gate is set by replicas of XMgain and
+* XMclamp at a quarter of their current, which puts the hold level about
+* 2 n Ut ln 4 below the trip level at every corner.
+XMbias_a bias_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 0.05 I
+XMbias_b clamp_bias vbp bias_mid vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 0.05 I
+XMref_clamp clamp_bias clamp_bias replica vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of XMclamp
+XMref_gain replica replica vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of XMgain
+XMclamp mirror clamp_bias stage1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes half of XMin_n's current while it holds
 
 * GAIN STAGE
 XMgain stage2 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate on stage1, its offset divides by the first stage's gain
