@@ -5,8 +5,15 @@ XMtail_a tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.1
 XMtail_b tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two narrow copies, 0.42 I
 XMin_p stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ standard Vt for matching, wide for tail headroom at 1.5 V, 0 C
 XMin_n mirror inn tail tail sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as XMin_p
-XMload_d mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt for matching
-XMload_o stage1 mirror vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as diode
+
+* MIRROR LOAD
+* Each load is two devices in series, a 0.42/20 standard-Vt device in strong
+* inversion. The clamp keeps the mirror near its balanced level, so the larger
+* gate does not add to the crossing delay.
+XMload_d mirror mirror load_d_mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ upper half of the diode
+XMload_d_low load_d_mid mirror vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lower half of the diode
+XMload_o stage1 mirror load_o_mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMload_d
+XMload_o_low load_o_mid mirror vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMload_d_low
 
 * STAGE1 CLAMP
 * Between crossings the clamp holds stage1 a little below the gain stage's
@@ -16,12 +23,12 @@ XMload_o stage1 mirror vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=
 * 2 n Ut ln 4 below the trip level at every corner.
 XMbias_a bias_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 0.05 I
 XMbias_b clamp_bias vbp bias_mid vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 0.05 I
-XMref_clamp clamp_bias clamp_bias replica vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of XMclamp
-XMref_gain replica replica vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of XMgain
-XMclamp mirror clamp_bias stage1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes half of XMin_n's current while it holds
+XMref_clamp clamp_bias clamp_bias replica vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XMclamp
+XMref_gain replica replica vss vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ twice XMgain, 23 mV more margin against a clamp leak at the trip point
+XMclamp mirror clamp_bias stage1 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes half of XMin_n's current while it holds
 
 * GAIN STAGE
-XMgain stage2 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate on stage1, its offset divides by the first stage's gain
+XMgain stage2 stage1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ its Vt against the replicas sets the clamp's leak at the trip point
 XMsource stage2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow copy, 0.21 I
 
 * OUTPUT BUFFER
