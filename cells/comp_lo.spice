@@ -20,7 +20,7 @@ XMload_o_low load_o_mid mirror vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.
 * threshold, and the mirror at its balanced level, so a crossing no longer
 * slews stage1 up from vss. The clamp's gate is set by replicas of XMgain and
 * XMclamp at a quarter of their current, which puts the hold level about
-* 2 n Ut ln 4 below the trip level at every corner.
+* n Ut ln 32 (0.1 V) below the trip level at every corner.
 XMbias_a bias_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 0.05 I
 XMbias_b clamp_bias vbp bias_mid vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 0.05 I
 XMref_clamp clamp_bias clamp_bias replica vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XMclamp

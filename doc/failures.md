@@ -109,14 +109,33 @@ clean-clone run, whose own figures are in the README.
   by the first stage's gain.
 - **Standard-Vt pair in comp_lo.** A pfet_01v8 pair of W=4 L=10 gave t_lo of
   1.14 us at ss_cold, because the tail rose near vdd and starved the tail
-  copies. comp_lo keeps an lvt pair with its well on the tail.
-- **comp_lo offset against t_lo** (open). t_lo grows with the pair's area.
-  At tt, W=4 L=4 with loads of L=16 gave 0.40 us, W=8 L=3 with L=12 gave
-  0.37 us (4.2 mV sigma at ss_cold) and W=8 L=2 with L=8 gave 0.30 us
-  (5.3 mV). The cell holds W=8 L=2 with L=10: 4.8 mV sigma at ss_cold and
-  4.5 mV at ff_hot (offset, 40 samples) against 2.5 mV, t_lo 0.32 us at tt.
-  Meeting both needs more than sizing, for example a clamp that keeps stage1
-  off the rail between crossings.
+  copies. The pair is now pfet_01v8 W=30 L=1, whose weak inversion leaves
+  the tail 0.26 V below vdd at ss_cold with vl at 0.41 V (delay bench).
+- **comp_lo offset against t_lo.** t_lo grew with the pair's area, because
+  stage1 slewed up from vss on every crossing and the mirror node fell from
+  its 0.42 I level. At tt, W=4 L=4 with loads of L=16 gave 0.40 us, W=8 L=3
+  with L=12 gave 0.37 us (4.2 mV sigma at ss_cold) and W=8 L=2 with L=8
+  gave 0.30 us (5.3 mV). A clamp from the mirror to stage1 now holds stage1
+  about 0.1 V below the gain stage's threshold and the mirror at its
+  balanced level, and its gate comes from replicas of XMgain and XMclamp.
+  The figures below are schematic, offset bench at ss_cold and ff_hot with
+  40 samples, and delay bench at tt, ss_cold and ff_hot.
+  - A clamp with its gate on the mirror (XMclamp as a diode, W=1 L=1)
+    held stage1 at 0.20 V against a trip level near 0.48 V at ss_cold, and
+    t_lo rose to 0.65 us. Its gate moved to the replica stack.
+  - The standard-Vt pair W=30 L=1 with standard-Vt loads of 0.42/10, a
+    W=1 L=1 clamp and replicas at XMgain's size gave 2.86 and 2.64 mV
+    sigma, with t_lo 0.19, 0.29 and 0.12 us. The loads were too short, and
+    the small clamp and XMgain leaked a varying current at the trip point.
+  - The cell holds loads of two 0.42/10 in series, a W=2 L=1 clamp, XMgain
+    at W=0.42 L=2 and its replica at twice that: 2.37 and 2.21 mV sigma,
+    t_lo 0.29, 0.43 and 0.20 us, and T_D 0.4 % lower at 1.98 V than at
+    1.5 V (tt). The mean offset is -7.0 mV at ss_cold and -2.8 mV at ff_hot
+    (-6.6 mV at ss_cold before), mostly the crossing delay on the bench's
+    ramp.
+  - A pair of W=30 L=1.5 gave only 2.33 and 2.10 mV, with t_lo 0.31, 0.46
+    and 0.21 us and more gate on vc, so the pair is no longer the main term
+    and stays at L=1.
 - **Comparator gates on vc** (open). The larger pairs add about 5 % to the
   ramp capacitance (up slope 0.0711 to 0.0675 V/us at tt, delay bench), and
   the period at tt grew from 7.08 to 8.09 us with the longer crossings.
