@@ -171,5 +171,44 @@ end
 let idd_ladder_na = 1e9 * mean(current)
 let i_bias_na = 1e9 * bias
 print r2_min_mohm r2_max_mohm step_min_pct step_max_pct vl_v top_headroom_v settle_us settle_up_us settle_down_us count_error_steps idd_ladder_na i_bias_na
+
+* TREE ERROR
+* Worst DC difference between vh_tap and the selected tap over all 64 codes,
+* read at each code's sample instant. It is the current through the on path
+* times its resistance, and that current holds the leakage of the off
+* branches, ngspice's default gmin (about 2.6 pA into each node of the path)
+* and what is left of the settling, so the figure bounds the device leakage
+* from above. The transient runs again because the one above saves no tap
+* but tap63. Its vectors belong to a new plot, so the sample times are
+* carried over in variables. The difference is taken on the waveforms,
+* because a measure rounds each voltage to 1 uV.
+set tree_start = "$&start"
+set tree_dwell = "$&dwell"
+let k = 0
+while k < 64
+  save v(xdut.tap$&k)
+  let k = k + 1
+end
+tran 10n 2820u 0 1u
+let tree_error = -1
+let tree_error_code = -1
+let k = 0
+while k < 64
+  let sample = $tree_start + (k + 1) * $tree_dwell - 0.5u
+  let difference = v(vh_tap) - v(xdut.tap$&k)
+  let error = 1e9
+  meas tran error find difference at=$&sample
+  if error > 1e8
+    echo "ladder_dc: tree error at code $&k not measured"
+    quit 1
+  end
+  if abs(error) > tree_error
+    let tree_error = abs(error)
+    let tree_error_code = k
+  end
+  let k = k + 1
+end
+let tree_error_uv = 1e6 * tree_error
+print tree_error_uv tree_error_code
 .endc
 .end
