@@ -4,7 +4,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 RTL := rtl/runrc_cal.sv
 
-.PHONY: all rtl ladder test unit signoff demo pending clean
+.PHONY: all rtl ladder test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record records-doc
 
 all: rtl
 
@@ -46,6 +46,54 @@ pending:
 # DEMO
 demo: rtl
 	signoff sim signoff/runrc.toml startup_cal --corner tt
+
+# RECORDS
+# Runs kept out of CI, on the crossing corners of records/runrc_records.toml
+# and with fixed seeds. Each run has its own folder under build/records/ and
+# tools/records.tcl writes the results into doc/. CORES bounds the ngspice
+# processes at once; SAMPLES shortens the seeded records for a test.
+CORES ?= 2
+SAMPLES ?=
+RECORDS := records/runrc_records.toml
+CROSSINGS := ss_cold_lowrc ff_hot_lowvdd ff_hot_highrc sf_hot_lowvdd fs_cold_lowvdd
+PASSIVE_CROSSINGS := ss_cold_lowrc ff_hot_highrc
+CROSSING_BENCHES := ptat_ac ptat_start follower_ac ladder_dc delay mismatch
+
+# The two calibrations come first, because each takes about 15 minutes.
+CROSSING_RUNS := $(foreach corner,$(PASSIVE_CROSSINGS),build/records/crossings/$(corner)/startup_cal) \
+    $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/records/crossings/$(corner)/$(bench)))
+
+crossings: rtl
+	rm -rf build/records/crossings
+	tclsh tools/records.tcl stamp build/records/crossings
+	$(MAKE) --no-print-directory -j$(CORES) crossing-runs
+	$(MAKE) --no-print-directory crossings-doc
+
+crossing-runs: $(addsuffix .status,$(CROSSING_RUNS))
+
+# --samples 0 leaves out the mismatch rows, so the whole circuit runs once
+# with nominal devices.
+build/records/crossings/%.status:
+	tclsh tools/records.tcl run build/records/crossings/$* $(RECORDS) $(notdir $*) $(patsubst %/,%,$(dir $*)) 1 \
+	    $(if $(filter mismatch,$(notdir $*)),0,"")
+
+crossings-doc:
+	tclsh tools/records.tcl crossings doc/crossings.md $(CROSSING_RUNS)
+
+mismatch-record: rtl
+	rm -rf build/records/mismatch
+	tclsh tools/records.tcl stamp build/records/mismatch
+	tclsh tools/records.tcl run build/records/mismatch/run $(RECORDS) mismatch ss_cold,ff_hot $(CORES) "$(SAMPLES)"
+	$(MAKE) --no-print-directory records-doc
+
+drift-record: rtl
+	rm -rf build/records/drift
+	tclsh tools/records.tcl stamp build/records/drift
+	tclsh tools/records.tcl run build/records/drift/run $(RECORDS) drift tt,ss_cold $(CORES) "$(SAMPLES)"
+	$(MAKE) --no-print-directory records-doc
+
+records-doc:
+	tclsh tools/records.tcl records doc/records.md build/records/mismatch/run build/records/drift/run
 
 clean:
 	rm -rf build

@@ -1,0 +1,466 @@
+namespace eval records {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable limits_file signoff/runrc.limits.toml
+    variable records_file records/runrc_records.toml
+}
+
+# FILES
+proc records::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The document is written in full or not at all.
+proc records::write_file {path text} {
+    set handle [open $path.part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.part $path
+}
+
+# TOML
+# Only what the limits and records files use: tables, arrays of tables and
+# keys holding a string, a number, a boolean or a one-line list of strings.
+# Anything else stops the script, so that no row is dropped unread.
+proc records::read_toml {path} {
+    set tables {}
+    set current [dict create table {}]
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
+            lappend tables $current
+            set current [dict create table $name]
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path:$number: unparsed line '$line'"
+        }
+        dict set current $key [toml_value $value $path $number]
+    }
+    lappend tables $current
+    return $tables
+}
+
+proc records::toml_value {text path number} {
+    if {[regexp {^"([^"]*)"$} $text -> string]} {return $string}
+    if {[string is double -strict $text]} {return $text}
+    if {$text in {true false}} {return [expr {$text eq "true"}]}
+    if {[regexp {^\[(.*)\]$} $text -> inside]} {
+        set items {}
+        foreach item [split $inside ,] {
+            set item [string trim $item]
+            if {$item eq ""} continue
+            if {![regexp {^"([^"]*)"$} $item -> string]} {
+                error "$path:$number: unparsed list item '$item'"
+            }
+            lappend items $string
+        }
+        return $items
+    }
+    error "$path:$number: unparsed value '$text'"
+}
+
+proc records::tables {path kind} {
+    set found {}
+    foreach table [read_toml $path] {
+        if {[dict get $table table] eq $kind} {lappend found $table}
+    }
+    return $found
+}
+
+# Rows whose figure is BENCH.NAME, from the locked limits and the records
+# configuration.
+proc records::rows {} {
+    variable root
+    variable limits_file
+    variable records_file
+    set rows {}
+    foreach path [list $limits_file $records_file] {
+        foreach row [tables [file join $root $path] spec] {
+            dict set row source $path
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+proc records::corners {} {
+    variable root
+    variable limits_file
+    variable records_file
+    set corners [dict create]
+    foreach path [list $limits_file $records_file] {
+        foreach corner [tables [file join $root $path] corner] {
+            dict set corners [dict get $corner name] $corner
+        }
+    }
+    return $corners
+}
+
+# RUNNING
+# A run that fails is written down and the next one goes ahead, so that
+# the document lists every run.
+proc records::run {folder config benches corners cores samples} {
+    variable root
+    file mkdir [file dirname $folder]
+    set command [list signoff sim $config {*}$benches --corner $corners -j $cores --out $folder]
+    if {$samples ne ""} {lappend command --samples $samples}
+    set start [clock milliseconds]
+    set code 0
+    if {[catch {exec {*}$command >& $folder.log} message options]} {
+        set code 1
+        set status [lindex [dict get $options -errorcode] 0]
+        if {$status eq "CHILDSTATUS"} {set code [lindex [dict get $options -errorcode] 2]}
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set text "exit = $code\nseconds = [format %.0f $seconds]\ncores = $cores\n"
+    append text "samples = [expr {$samples eq "" ? "rows" : $samples}]\n"
+    append text "command = $command\n"
+    write_file $folder.status $text
+    puts "[file tail [file dirname $folder]]/[file tail $folder]: exit $code after [format %.0f $seconds] s"
+}
+
+# The commit that the runs start from, and whether the tree differed from it.
+proc records::stamp {folder} {
+    variable root
+    file mkdir $folder
+    set commit [exec git -C $root rev-parse --short HEAD]
+    set changed {}
+    foreach line [split [exec git -C $root status --porcelain] \n] {
+        if {$line ne ""} {lappend changed [string range $line 3 end]}
+    }
+    set text "commit = $commit\nchanged = [join $changed { }]\nstarted = [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC\n"
+    write_file [file join $folder commit.txt] $text
+}
+
+proc records::read_keys {path} {
+    if {![file exists $path]} {error "$path is missing"}
+    set keys [dict create]
+    foreach line [split [read_file $path] \n] {
+        if {$line eq ""} continue
+        if {![regexp {^(\w+) = (.*)$} $line -> key value]} {
+            error "$path: unparsed line '$line'"
+        }
+        dict set keys $key $value
+    }
+    return $keys
+}
+
+proc records::commit_words {folder} {
+    set stamp [read_keys [file join $folder commit.txt]]
+    set words "commit [dict get $stamp commit]"
+    if {[dict get $stamp changed] ne ""} {
+        append words " with uncommitted changes to [join [dict get $stamp changed] {, }]"
+    } else {
+        append words " on a clean tree"
+    }
+    return [list $words [dict get $stamp started]]
+}
+
+# READING A RUN
+# values.csv holds the judged rows and the log the line that signoff prints
+# for each bench, corner and sample. Either file missing or unparsed stops
+# the document.
+proc records::read_values {folder} {
+    set path [file join $folder spec values.csv]
+    if {![file exists $path]} {error "$path is missing"}
+    set lines [split [string trim [read_file $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split_csv $line]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "$path: unparsed line '$line'"
+        }
+        lassign $fields row where value unit netlist
+        lappend values [dict create row $row where $where value $value unit $unit netlist $netlist]
+    }
+    return $values
+}
+
+proc records::split_csv {line} {
+    set fields {}
+    while {[regexp {^("([^"]*)"|([^,]*))(,|$)(.*)$} $line -> whole quoted plain comma rest]} {
+        lappend fields [expr {[string index $whole 0] eq "\"" ? $quoted : $plain}]
+        if {$comma eq ""} break
+        set line $rest
+    }
+    return $fields
+}
+
+# Returns a dict from "corner" or "corner sample N" to either
+# {figures DICT} or {failure TEXT}.
+proc records::read_printed {folder bench} {
+    set path $folder.log
+    if {![file exists $path]} {error "$path is missing"}
+    set found [dict create]
+    foreach line [split [read_file $path] \n] {
+        if {![regexp "^[string map {. \\.} $bench] (\\S+): (.*)\$" $line -> where rest]} continue
+        set where [string map {_sample_ " sample "} $where]
+        set figures [dict create]
+        set parsed 1
+        foreach pair [split $rest ,] {
+            if {![regexp {^\s*(\w+)=(\S+)$} $pair -> name value]} {
+                set parsed 0
+                break
+            }
+            dict set figures $name $value
+        }
+        if {$parsed && [dict size $figures] > 0} {
+            dict set found $where [list figures $figures]
+        } else {
+            dict set found $where [list failure [string trim $rest]]
+        }
+    }
+    return $found
+}
+
+# JUDGING
+proc records::bound_words {row} {
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    set parts {}
+    if {[dict exists $row min]} {lappend parts "at least [dict get $row min]$unit"}
+    if {[dict exists $row max]} {lappend parts "at most [dict get $row max]$unit"}
+    return [join $parts ", "]
+}
+
+proc records::misses {row value} {
+    if {![string is double -strict $value]} {return 1}
+    if {[dict exists $row min] && $value < [dict get $row min]} {return 1}
+    if {[dict exists $row max] && $value > [dict get $row max]} {return 1}
+    return 0
+}
+
+proc records::applies_everywhere {row} {
+    return [expr {![dict exists $row corners] && ![dict exists $row samples]}]
+}
+
+proc records::number {value} {
+    if {![string is double -strict $value]} {return $value}
+    return [format %.4g $value]
+}
+
+# CROSSINGS
+# The figures shown for each bench. Every one must be printed, or the run
+# counts as failed.
+namespace eval records {
+    variable shown {
+        ptat_ac {ptat {pm_deg ugf_khz dcgain_db i_ptat_na}}
+        ptat_start {ptat {t_settle_us t_settle_1us_us t_settle_1ms_us i_ptat_na idd_ptat_na}}
+        follower_ac {followers {pm_hi_deg pm_lo_deg pm_hi_low_deg pm_hi_high_deg pm_lo_low_deg pm_lo_high_deg
+            offset_hi_low_mv offset_hi_high_mv offset_lo_low_mv offset_lo_high_mv gain_hi_low_db gain_lo_low_db}}
+        ladder_dc {{ladder and gate tree} {step_min_pct step_max_pct settle_us settle_up_us settle_down_us
+            count_error_steps tree_error_uv tree_error_code top_headroom_v vl_v r2_min_mohm r2_max_mohm idd_ladder_na}}
+        delay {{comparators, ramp and latch} {t_hi_us t_lo_us slope_up_v_per_us slope_dn_v_per_us period_us idd_core_ua}}
+        mismatch {{whole circuit, codes 2 and 61} {f_low_code_khz f_high_code_khz cover_khz}}
+        startup_cal {{whole circuit, calibration from a supply ramp} {cal_err_pct cal_code f_cal_khz t_osc_us t_done_us}}
+    }
+}
+
+
+proc records::crossings {document folders} {
+    variable shown
+    set rows [rows]
+    set corner_table [corners]
+    set top [file dirname [file dirname [lindex $folders 0]]]
+    lassign [commit_words $top] provenance started
+
+    # Runs by bench, in the order given
+    set benches {}
+    set order {}
+    foreach folder $folders {
+        set bench [file tail $folder]
+        set corner [file tail [file dirname $folder]]
+        if {![dict exists $shown $bench]} {error "no figures are listed for bench $bench"}
+        if {$bench ni $benches} {lappend benches $bench}
+        if {$corner ni $order} {lappend order $corner}
+        dict set runs $bench $corner $folder
+    }
+
+    set failures {}
+    set misses {}
+    set elsewhere {}
+    set ladder_order {}
+    set cells [dict create]
+    foreach bench $benches {
+        foreach corner [dict keys [dict get $runs $bench]] {
+            set folder [dict get $runs $bench $corner]
+            set status [read_keys $folder.status]
+            set values [read_values $folder]
+            set printed [read_printed $folder $bench]
+            dict set cells $bench $corner seconds [dict get $status seconds]
+            if {![dict exists $printed $corner]} {
+                set reason "printed no line for the corner (exit [dict get $status exit])"
+                lappend failures "$bench at $corner $reason; see [file tail $folder].log in [file dirname $folder]"
+                dict set cells $bench $corner failed $reason
+                continue
+            }
+            lassign [dict get $printed $corner] kind content
+            if {$kind eq "failure"} {
+                lappend failures "$bench at $corner failed (exit [dict get $status exit]): $content"
+                dict set cells $bench $corner failed $content
+                continue
+            }
+            set missing {}
+            foreach name [lindex [dict get $shown $bench] 1] {
+                if {![dict exists $content $name]} {lappend missing $name}
+            }
+            if {[llength $missing] > 0} {
+                lappend failures "$bench at $corner printed no [join $missing {, }]"
+            }
+            if {[dict get $status exit] != 0} {
+                lappend failures "$bench at $corner printed its figures but signoff sim ended with exit [dict get $status exit]"
+            }
+
+            # Full precision from values.csv where a row judged the figure
+            set precise [dict create]
+            foreach value $values {
+                foreach row $rows {
+                    if {[dict get $row name] eq [dict get $value row] && [dict get $value where] eq $corner} {
+                        dict set precise [dict get $row figure] [dict get $value value]
+                    }
+                }
+            }
+            dict for {name value} $content {
+                set figure $bench.$name
+                if {[dict exists $precise $figure]} {set value [dict get $precise $figure]}
+                dict set cells $bench $corner figures $name $value
+                foreach row $rows {
+                    if {[dict get $row figure] ne $figure || [dict get $row source] ne $::records::limits_file} continue
+                    if {![misses $row $value]} continue
+                    set words "$figure = [number $value] at $corner against [bound_words $row] (row [dict get $row name])"
+                    if {[dict exists $row stretch] && [dict get $row stretch]} {
+                        lappend elsewhere "$words, a stretch row"
+                    } elseif {[applies_everywhere $row]} {
+                        lappend misses $words
+                    } else {
+                        lappend elsewhere "$words, a row that the specification judges at [join [dict get $row corners] { and }] only"
+                    }
+                }
+            }
+            if {$bench eq "ladder_dc" && [dict exists $content step_min_pct] && [dict get $content step_min_pct] <= 0} {
+                lappend ladder_order "ladder_dc at $corner: step_min_pct = [dict get $content step_min_pct], so not every tap is reached in order"
+            }
+        }
+    }
+
+    # DOCUMENT
+    set text "# Crossings of the ranges\n\n"
+    append text "The three signoff corners pair slow devices with high resistance and capacitance and fast devices with low ones.\n"
+    append text "The crossing corners below break those pairings and put the supply and temperature extremes against the other end of the process.\n"
+    append text "Each block's shortest bench runs once at each of them, the whole circuit runs at codes 2 and 61 with nominal devices,\n"
+    append text "and a calibration from a supply ramp runs at the two passive crossings.\n\n"
+    append text "This file is generated by `tools/records.tcl` from `make crossings`, whose runs started from $provenance ($started).\n"
+    append text "Every figure is schematic simulation with the estimated wire loads of `cells/runrc_analog.spice`; no run used an extracted layout.\n"
+    append text "Limits are read from `signoff/runrc.limits.toml`. A limit is judged here only where its row holds at every corner;\n"
+    append text "a row that the specification sets at fewer corners is shown for reference.\n\n"
+
+    append text "## Failures and misses\n\n"
+    if {[llength $failures] == 0 && [llength $misses] == 0 && [llength $ladder_order] == 0} {
+        append text "Every run printed its figures, and every figure meets the rows that hold at every corner.\n"
+    } else {
+        foreach line $failures {append text "- Failed run: $line\n"}
+        foreach line $misses {append text "- Missed: $line\n"}
+        foreach line $ladder_order {append text "- Ladder order: $line\n"}
+    }
+    if {[llength $elsewhere] > 0} {
+        append text "\nBeyond the bound of a row that does not hold at these corners:\n\n"
+        foreach line $elsewhere {append text "- $line\n"}
+    }
+
+    append text "\n## Corners\n\n"
+    append text "| Corner | Process | Supply | Temperature | Resistors and capacitors |\n|---|---|---|---|---|\n"
+    foreach corner $order {
+        if {![dict exists $corner_table $corner]} {error "corner $corner is in no configuration"}
+        set entry [dict get $corner_table $corner]
+        set passives [expr {[dict exists $entry res] ? "[dict get $entry res] resistance, [dict get $entry cap] capacitance" : "typical"}]
+        append text "| $corner | [dict get $entry process] | [dict get $entry vdd] V | [dict get $entry temp] C | $passives |\n"
+    }
+
+    append text "\n## Runs\n\n"
+    append text "Each cell gives the wall time of one `signoff sim records/runrc_records.toml BENCH --corner CORNER -j 1` run,\n"
+    append text "started by `make crossings` with no more runs at once than its core count. The runs are in `build/records/crossings/CORNER/BENCH`.\n\n"
+    append text "| Bench | Block | [join $order { | }] |\n|---|---|[string repeat ---| [llength $order]]\n"
+    foreach bench $benches {
+        append text "| $bench | [lindex [dict get $shown $bench] 0] |"
+        foreach corner $order {
+            if {![dict exists $cells $bench $corner]} {
+                append text " not run |"
+            } elseif {[dict exists $cells $bench $corner failed]} {
+                append text " failed, [dict get $cells $bench $corner seconds] s |"
+            } else {
+                append text " [dict get $cells $bench $corner seconds] s |"
+            }
+        }
+        append text \n
+    }
+
+    foreach bench $benches {
+        append text "\n## $bench ([lindex [dict get $shown $bench] 0])\n\n"
+        append text "| Figure | Limit | [join $order { | }] |\n|---|---|[string repeat ---| [llength $order]]\n"
+        foreach name [lindex [dict get $shown $bench] 1] {
+            set limit {}
+            set judged {}
+            foreach row $rows {
+                if {[dict get $row figure] ne "$bench.$name" || [dict get $row source] ne $::records::limits_file} continue
+                set words "[bound_words $row] ([dict get $row name]"
+                if {[dict exists $row stretch] && [dict get $row stretch]} {
+                    append words ", stretch"
+                } elseif {![applies_everywhere $row]} {
+                    append words ", [join [dict get $row corners] { and }] only"
+                } else {
+                    lappend judged $row
+                }
+                lappend limit "$words)"
+            }
+            append text "| $name | [join $limit {; }] |"
+            foreach corner $order {
+                if {![dict exists $cells $bench $corner]} {
+                    append text " |"
+                } elseif {[dict exists $cells $bench $corner failed]} {
+                    append text " failed |"
+                } elseif {![dict exists $cells $bench $corner figures $name]} {
+                    append text " not printed |"
+                } else {
+                    set value [dict get $cells $bench $corner figures $name]
+                    set cell [number $value]
+                    foreach row $judged {
+                        if {[misses $row $value]} {set cell "**$cell, misses**"}
+                    }
+                    append text " $cell |"
+                }
+            }
+            append text \n
+        }
+    }
+    write_file $document $text
+    puts "wrote $document: [llength $failures] failed, [llength $misses] missed"
+}
+
+proc records::main {arguments} {
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        run {
+            if {[llength $arguments] != 6} {
+                error "usage: records.tcl run FOLDER CONFIG BENCHES CORNERS CORES SAMPLES"
+            }
+            run {*}$arguments
+        }
+        stamp {stamp {*}$arguments}
+        crossings {crossings [lindex $arguments 0] [lrange $arguments 1 end]}
+        records {records [lindex $arguments 0] [lrange $arguments 1 end]}
+        default {error "unknown command '$command'"}
+    }
+}
+
+if {[catch {records::main $argv} message]} {
+    puts stderr "records.tcl: $message"
+    exit 1
+}
