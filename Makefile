@@ -51,7 +51,8 @@ demo: rtl
 # Runs kept out of CI, on the crossing corners of records/runrc_records.toml
 # and with fixed seeds. Each run has its own folder under build/records/ and
 # tools/records.tcl writes the results into doc/. CORES bounds the ngspice
-# processes at once; SAMPLES shortens the seeded records for a test.
+# processes at once. SAMPLES shortens the seeded records for a test, and
+# signoff takes 2 or more.
 CORES ?= 2
 SAMPLES ?=
 RECORDS := records/runrc_records.toml
@@ -59,7 +60,7 @@ CROSSINGS := ss_cold_lowrc ff_hot_lowvdd ff_hot_highrc sf_hot_lowvdd fs_cold_low
 PASSIVE_CROSSINGS := ss_cold_lowrc ff_hot_highrc
 CROSSING_BENCHES := ptat_ac ptat_start follower_ac ladder_dc delay mismatch
 
-# The two calibrations come first, because each takes about 15 minutes.
+# The two calibrations come first, because they are the longest runs.
 CROSSING_RUNS := $(foreach corner,$(PASSIVE_CROSSINGS),build/records/crossings/$(corner)/startup_cal) \
     $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/records/crossings/$(corner)/$(bench)))
 

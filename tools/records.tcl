@@ -474,8 +474,13 @@ proc records::crossings {document folders} {
 # because signoff prints only their range.
 proc records::read_samples {folder bench} {
     set samples [dict create]
-    foreach sample_folder [glob -nocomplain -type d [file join $folder spec $bench *_sample_*]] {
-        if {![regexp {^(\w+)_sample_(\d+)$} [file tail $sample_folder] -> corner sample]} continue
+    foreach sample_folder [glob -nocomplain -type d [file join $folder spec $bench *]] {
+        if {[regexp {^(\w+)_sample_(\d+)$} [file tail $sample_folder] -> corner sample]} {
+        } elseif {[regexp {^(\w+)$} [file tail $sample_folder] -> corner]} {
+            set sample nominal
+        } else {
+            continue
+        }
         set path [file join $sample_folder command.log]
         set figures [dict create]
         set failure ""
@@ -546,7 +551,7 @@ proc records::mismatch_section {folder} {
         set high {}
         set failed 0
         set worst ""
-        foreach sample [lsort -integer [dict keys [dict get $samples $corner]]] {
+        foreach sample [lsort -integer [lsearch -all -inline -not [dict keys [dict get $samples $corner]] nominal]] {
             lassign [dict get $samples $corner $sample] kind content
             if {$kind eq "failure"} {
                 incr failed
@@ -574,7 +579,7 @@ proc records::mismatch_section {folder} {
             if {$found eq ""} {lappend problems "mismatch at $corner: values.csv holds no $row"}
             lappend spreads $found
         }
-        set count [dict size [dict get $samples $corner]]
+        set count [llength [lsearch -all -not [dict keys [dict get $samples $corner]] nominal]]
         if {[llength $low] == 0} {
             append text "| $corner | $count | $failed | | [lindex $spreads 0] | | [lindex $spreads 1] | | |\n"
             continue
@@ -599,6 +604,7 @@ proc records::drift_section {folder} {
     set drift_row [limit_row drift]
     set stretch_row [limit_row drift_stretch]
     set problems {}
+    set stretch {}
     set text "## Drift with the code frozen\n\n"
     append text "Each sample finds its code nearest 100 kHz at 27 C and 1.8 V, freezes it, and steps the supply from 1.5 to 1.98 V at 0, 27 and 70 C.\n"
     append text "The drift row allows [bound_words $drift_row] and its stretch goal [bound_words $stretch_row].\n"
@@ -612,7 +618,9 @@ proc records::drift_section {folder} {
         }
         set drifts {}
         set worst ""
-        foreach sample [lsort -integer [dict keys [dict get $samples $corner]]] {
+        set keys [dict keys [dict get $samples $corner]]
+        set numbered [lsort -integer [lsearch -all -inline -not $keys nominal]]
+        foreach sample [concat [lsearch -all -inline $keys nominal] $numbered] {
             lassign [dict get $samples $corner $sample] kind content
             if {$kind eq "failure"} {
                 lappend problems "drift at $corner, sample $sample failed: $content"
@@ -620,19 +628,26 @@ proc records::drift_section {folder} {
                 continue
             }
             set drift [dict get $content drift_pct]
-            lappend drifts $drift
-            if {$worst eq "" || $drift > [lindex $worst 1]} {set worst [list $sample $drift]}
+            if {$sample ne "nominal"} {
+                lappend drifts $drift
+                if {$worst eq "" || $drift > [lindex $worst 1]} {set worst [list $sample $drift]}
+            }
             if {[misses $drift_row $drift]} {
                 lappend problems "drift at $corner, sample $sample: drift_pct = $drift against [bound_words $drift_row]"
+            } elseif {[misses $stretch_row $drift]} {
+                lappend stretch "$corner [expr {$sample eq "nominal" ? "nominal" : "sample $sample"}] ([format %.2f $drift] %)"
             }
             append text "| $corner | $sample | [dict get $content code_frozen] | [format %.2f $drift] % |\n"
         }
         if {[llength $drifts] > 0} {
             lassign [statistics $drifts] mean sigma
-            lappend summary "- $corner: mean [format %.2f $mean] %, sigma [format %.2f $sigma] %, worst [format %.2f [lindex $worst 1]] % (sample [lindex $worst 0])."
+            lappend summary "- $corner, over the samples: mean [format %.2f $mean] %, sigma [format %.2f $sigma] %, worst [format %.2f [lindex $worst 1]] % (sample [lindex $worst 0])."
         }
     }
     append text "\n[join $summary \n]\n"
+    if {[llength $stretch] > 0} {
+        append text "\nThe stretch goal of the drift row is not met at [join $stretch {, }]. It gates nothing.\n"
+    }
     return [list $text $problems [dict get $status samples]]
 }
 
