@@ -664,6 +664,8 @@ proc records::records {document folders} {
         }
         lassign [$proc $folder] section found samples
         lappend sections $section
+        set code [dict get [read_keys $folder.status] exit]
+        if {$code != 0} {lappend problems "`make $target`: signoff sim ended with exit $code, see $folder.log"}
         lappend problems {*}$found
         if {$samples ne "rows"} {lappend short "`make $target` ran $samples samples per corner against the rows' $full"}
     }
