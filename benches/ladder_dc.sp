@@ -97,8 +97,8 @@ let step_max = -1e9
 echo "code  r2_mohm  step_over_law"
 let k = 1
 while k < 64
-  let law_high = (1 / (2 * (158e3 - 1.55e3 * k)) - 0.46u) / 2.08p
-  let law_low = (1 / (2 * (158e3 - 1.55e3 * (k - 1))) - 0.46u) / 2.08p
+  let law_high = (1 / (2 * (152.9e3 - 1.449e3 * k)) - 0.79u) / 2.15p
+  let law_low = (1 / (2 * (152.9e3 - 1.449e3 * (k - 1))) - 0.79u) / 2.15p
   let ratio = (r2[k] - r2[k - 1]) / (law_high - law_low)
   if ratio < step_min
     let step_min = ratio
@@ -126,7 +126,7 @@ end
 
 * SETTLING
 * Settled means within a tenth of the code step at the new code, which is
-* 0.155 kHz at typical. The count error is the mean error over the eight
+* 0.145 kHz at typical. The count error is the mean error over the eight
 * periods that the calibration counts after one discarded period.
 let final_up = -1
 let final_down = -1
