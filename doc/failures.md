@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while building runrc, with its cause and the fix. Every
-figure here comes from schematic simulation. Figures under Bias come from
+figure here comes from schematic simulation unless the note says that it
+came from the extracted core. Figures under Bias come from
 `signoff sim` runs of ptat_start and follower_ac, those under Ladder from
 ladder_dc and design decks of one switch or path, those under Timing core
 from the delay bench, and those under Whole circuit from copies of the
@@ -82,6 +83,30 @@ clean-clone run, whose own figures are in the README.
   settled and the steps read -4700 %. The bench gives each code 40 us.
 - **Trapezoidal ringing of the ladder current** by about 300 nA from point to
   point. The bench uses Gear integration.
+
+- **Current units of W=2 L=10 matched to 1.8 %.** One ngspice run of 40
+  copies of each device at tt read a current sigma of 1.82 % for
+  pfet_01v8_lvt W=2 L=10 at 150 nA, because the lvt PMOS has the kit's
+  largest Vt mismatch (sw_mm_vth0 10.9 mV um). With the ramp's NMOS mirror
+  at W=1 L=10 (2.1 %), the units alone gave about 2.7 % of period sigma
+  against a 1 % line. Every copy of I in the matched group (ptat's two
+  units, the ladder unit, XMup, XMref, XMhold) is now W=4 L=20 (0.91 %) and
+  the NMOS mirror W=4 L=20 (0.68 %); L=20 is the longest lvt bin. The
+  larger gates slowed ptat_start from 22.7 to 32.9 us at ss_cold.
+- **Switch windows no longer fitted the taps.** With R_b cut to 2.97 MOhm
+  (vl 0.45 V at 27 C) the level 4 and 5 subtrees spanned 0.68 V at 0 C to
+  0.96 V at 70 C, in neither the nfet window (0.95 V at 70 C) nor the pfet
+  one (0.70 V at 0 C), and tools/ladder_taps.tcl stopped. A node whose taps
+  span both windows now gets a transmission gate (one of 126 switches with
+  the present law).
+- **Fixed-width resistor names change no value here.** In the models that
+  signoff loads (libs.tech/combined), sky130_fd_pr__res_high_po_0p69 and
+  _0p35 are the generic device at that width: 46.77 kOhm for 0.69 by
+  98.19 um and 97.94 kOhm for 0.35 by 97.47 um at tt, 27 C, under either
+  name (one-line operating point). The 6.5 % and 13.9 % higher values come
+  from the separate models of libs.tech/ngspice, which no bench loads.
+  Every resistor is written with the fixed-width name anyway, since Magic
+  draws and extracts those devices.
 
 ## Timing core
 
@@ -184,6 +209,11 @@ clean-clone run, whose own figures are in the README.
   10 ns step and trtol=1, and freq.py fails a run that holds any high or low
   pulse under 1 us inside its windows, so that a runt is never averaged into
   a figure.
+- **Trim slots too short after the comparator resize.** T_D grew from 0.30
+  to about 0.79 us, so the trim law's frequency ran 8 % above the circuit's
+  and a slot of 3.3 law periods held fewer than two whole periods at the
+  top codes (trim at tt, freq.py: "fewer than 2 whole periods"). Slots are
+  3.6 law periods.
 - **Bridge port count.** An adc_bridge with eight inputs and seven outputs
   crashed ngspice in its digital library rather than reporting an error.
   Every bridge in the decks lists equal ports.
