@@ -42,7 +42,8 @@ build/layout/runrc_core.gds: layout/runrc_core.tcl $(CORE_CELLS)
 	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then grep -A2 "^Error" build/layout/magic.log; rm -f $@; exit 1; fi
 
 layout_plot: build/layout/runrc_core.gds
-	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/plots/runrc_core.png
+	$(MAGIC) tools/layout_png.tcl $< doc/plots/runrc_core.png < /dev/null > build/layout/plot.log 2>&1
+	@if grep -q "^Error" build/layout/plot.log || ! grep -q "pixels$$" build/layout/plot.log; then tail -5 build/layout/plot.log; exit 1; fi
 
 # TESTS
 test: unit signoff pending

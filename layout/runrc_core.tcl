@@ -58,10 +58,15 @@ proc mos {key} {
     global devices
     lassign [split $key /] block name
     set info $devices($key)
-    lassign [dict get $info nodes] d g s
-    return [dict create model [dict get $info model] \
+    lassign [dict get $info nodes] d g s b
+    set model [dict get $info model]
+    set body [net_of $block $b]
+    if {[string index $model 0] eq "n" && $body ne "vss"} {
+        error "$key: an nfet body on $body needs an isolated well, which this layout does not draw"
+    }
+    return [dict create model $model \
         w [dict get $info params w] l [dict get $info params l] \
-        d [net_of $block $d] g [net_of $block $g] s [net_of $block $s]]
+        d [net_of $block $d] g [net_of $block $g] s [net_of $block $s] b $body]
 }
 
 # DRAWING PRIMITIVES
@@ -192,9 +197,11 @@ proc mos_terminals {model w l xc yc} {
 }
 
 # CHANNELS
-# A channel is a stack of metal 2 tracks, one for each net listed, 0.6 um
-# apart. Terminals reach their track with a metal 1 stub and a via; a net on
-# the spine also runs its track out to its spine line.
+# A channel is a stack of metal 2 tracks, one for each group of nets listed,
+# 0.6 um apart. Nets that share a track must not overlap along it. Terminals
+# reach their track with a metal 1 stub and a via. A net on the left spine
+# also runs its track out to its spine line, and a net with a link runs out
+# to its metal 3 column.
 set track_pitch 0.6
 
 proc channel {name top nets} {
@@ -221,46 +228,123 @@ proc connect {channel net x y} {
 }
 
 proc draw_channel {channel} {
-    global channels spine
+    global channels spine link crossings
     set spans [dict create]
+    set drawn {}
     foreach stub $channels($channel/stubs) {
         lassign $stub net x y
         set track [dict get $channels($channel) $net]
+        set low [expr {min($y, $track) - 0.16}]
+        set high [expr {max($y, $track) + 0.16}]
+        foreach other $drawn {
+            lassign $other other_net other_x other_low other_high
+            if {$other_net ne $net && abs($other_x - $x) < 0.47 && $low < $other_high + 0.14 && $other_low < $high + 0.14} {
+                lappend crossings "$net and $other_net at x = [format %.2f $x] um in channel $channel"
+            }
+        }
+        lappend drawn [list $net $x $low $high]
         wire1 $x $y $track
         via1 $x $track
         dict lappend spans $net $x
     }
+
+    # Pads of one net that nearly touch are joined.
+    set stubs $channels($channel/stubs)
+    foreach stub $stubs {
+        lassign $stub net x
+        foreach other $stubs {
+            lassign $other other_net other_x
+            if {$other_net eq $net && $other_x > $x && $other_x - $x < 0.47} {
+                set track [dict get $channels($channel) $net]
+                foreach layer {m1 m2} {
+                    rect $layer [expr {$x - 0.16}] [expr {$track - 0.16}] [expr {$other_x + 0.16}] [expr {$track + 0.16}]
+                }
+            }
+        }
+    }
+    set taken {}
     foreach net [dict keys $spans] {
         set xs [dict get $spans $net]
         set track [dict get $channels($channel) $net]
-        if {[info exists spine($net)]} {
+        if {[info exists spine($net)] && $channel in $spine(/channels)} {
             lappend xs $spine($net)
             via1 $spine($net) $track
             lappend spine($net/ys) $track
         }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$track - 0.115}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$track + 0.115}]
+        if {[info exists link($net)] && $channel in $link(/channels)} {
+            lappend xs $link($net)
+            via2 $link($net) $track
+            lappend link($net/ys) $track
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+        foreach other $taken {
+            lassign $other other_net other_track other_x1 other_x2
+            if {$other_track == $track && $x1 < $other_x2 + 0.3 && $other_x1 < $x2 + 0.3} {
+                error "nets $net and $other_net overlap on one track of channel $channel"
+            }
+        }
+        lappend taken [list $net $track $x1 $x2]
+        rect m2 $x1 [expr {$track - 0.115}] $x2 [expr {$track + 0.115}]
+        set channels($channel/start/$net) [tcl::mathfunc::min {*}[dict get $spans $net]]
     }
 }
 
 # ROWS
-# Items are placed left to right: {mos KEY d|s [FINGERS]}, whose named
-# terminal goes up, {dummy MODEL W L NET NAME}, {ntap}, {ptap} or {gap UM}.
-# Each run of p items shares one n-well.
-proc row {above below x yc items} {
-    set tap_half [expr {[row_half $items] - 0.4}]
+# Items are placed left to right: {mos KEY d|s FINGERS OPTIONS}, whose named
+# terminal goes up; {dummy MODEL W L NET NAME OPTIONS}; {ntap [NET
+# [CHANNEL]]}, {ptap} or {gap UM}. Terminals go to the row's above and below
+# channels unless OPTIONS name another for top, bottom or gate. Other
+# options: tied joins a dummy's bottom and gate to its top, diode joins a
+# gate to the terminal on its own net, and follow joins a gate to the last
+# diode's gate in metal 1 across the channel. A row is centred on edge, or
+# stands on it (bottom) or hangs from it (top). Each run of p items on one
+# body shares one n-well; a body other than vdd gets its own well.
+proc item_half {item} {
+    switch [lindex $item 0] {
+        mos {return [expr {[dict get [mos [lindex $item 1]] l] / 2.0 + 0.5}]}
+        dummy {return [expr {[lindex $item 3] / 2.0 + 0.5}]}
+    }
+    return 0.0
+}
+
+proc item_body {item} {
+    switch [lindex $item 0] {
+        mos {return [dict get [mos [lindex $item 1]] b]}
+        dummy {return [expr {[string index [lindex $item 1] 0] eq "p" ? [lindex $item 4] : "vss"}]}
+        ntap {return [expr {[lindex $item 1] eq "" ? "vdd" : [lindex $item 1]}]}
+    }
+    return vss
+}
+
+proc row_half {items} {
+    set half 0.7
+    foreach item $items {set half [expr {max($half, [item_half $item] - 0.2)}]}
+    return $half
+}
+
+proc row {above below x edge items {align center}} {
+    set row_half [row_half $items]
+    foreach item $items {
+        set body [item_body $item]
+        if {![info exists body_half($body)]} {set body_half($body) 0.7}
+        set body_half($body) [expr {max($body_half($body), [item_half $item] - 0.2)}]
+    }
+    set sign [expr {$align eq "top" ? -1 : 1}]
     set wells {}
     set run {}
     set previous ""
+    set diode ""
     foreach item $items {
         set kind [lindex $item 0]
         if {$kind eq "gap"} {
             set x [expr {$x + [lindex $item 1]}]
             continue
         }
+        set options {}
         switch $kind {
             mos {
-                lassign $item - key top_terminal
+                lassign $item - key top_terminal fingers options
                 set info [mos $key]
                 set name [string map {/ _} $key]
                 set model [dict get $info model]
@@ -268,75 +352,138 @@ proc row {above below x yc items} {
                 set l [dict get $info l]
                 set bottom_terminal [expr {$top_terminal eq "d" ? "s" : "d"}]
                 set nets [list [dict get $info $top_terminal] [dict get $info $bottom_terminal] [dict get $info g]]
-                set fingers [lindex $item 3]
                 if {$fingers eq ""} {set fingers 1}
+                set w [expr {$w / $fingers}]
             }
             dummy {
-                lassign $item - model w l net name
+                lassign $item - model w l net name options
                 set nets [list $net $net $net]
                 set fingers 1
             }
             ntap - ptap {
                 set model [expr {$kind eq "ntap" ? "p" : "n"}]
+                lassign $item - net channel
+                if {$net eq ""} {set net [expr {$kind eq "ntap" ? "vdd" : "vss"}]}
+                if {$channel eq ""} {set channel $above}
                 set w 0.5
             }
         }
+        set body [item_body $item]
         set type [string index $model 0]
-        if {$previous ne "" && $previous ne $type} {set x [expr {$x + 1.5}]}
+        set well [expr {$type eq "p" ? "p $body" : "n"}]
+        if {$previous ne "" && $previous ne $well} {
+            set x [expr {$x + ($type eq "p" && [string index $previous 0] eq "p" ? 2.2 : 1.5)}]
+        }
         set x [expr {$x + $w / 2.0 + 0.4}]
         if {$kind in {ntap ptap}} {
-            tap $kind $x $yc $tap_half
-            connect $above [expr {$kind eq "ntap" ? "vdd" : "vss"}] $x $yc
+            set half [expr {$align eq "center" ? $row_half : $body_half($body)}]
+            set yc [expr {$align eq "center" ? $edge : $edge + $sign * $half}]
+            tap $kind $x $yc [expr {$half - 0.4}]
+            connect $channel $net $x $yc
             set left [expr {$x - 0.6}]
             set right [expr {$x + 0.6}]
-            set half [expr {$tap_half + 0.4}]
         } else {
-            set w [expr {$w / $fingers}]
+            set half [expr {$l / 2.0 + 0.5}]
+            set yc [expr {$align eq "center" ? $edge : $edge + $sign * $half}]
             mos_place $name $model $w $l $x $yc
             set ends [mos_terminals $model $w $l $x $yc]
-            connect $above [lindex $nets 0] {*}[dict get $ends top]
-            connect $below [lindex $nets 1] {*}[dict get $ends bottom]
-            connect $below [lindex $nets 2] {*}[dict get $ends gate]
+            set route [dict create top $above bottom $below gate $below]
+            foreach {option value} $options {
+                if {$option in {top bottom gate}} {
+                    dict set route $option [expr {$value eq "above" ? $above : ($value eq "below" ? $below : $value)}]
+                }
+            }
+            lassign [dict get $ends gate] xg
+            if {[dict exists $options tied]} {
+                lassign [dict get $ends bottom] xb yb
+                wire1 $xg $yb $yc
+                rect m1 $xb [expr {$yb - 0.115}] $xg [expr {$yb + 0.115}]
+                connect [dict get $route top] [lindex $nets 0] {*}[dict get $ends top]
+                connect [dict get $route top] [lindex $nets 2] {*}[dict get $ends gate]
+            } else {
+                connect [dict get $route top] [lindex $nets 0] {*}[dict get $ends top]
+                connect [dict get $route bottom] [lindex $nets 1] {*}[dict get $ends bottom]
+                if {[dict exists $options diode]} {
+                    set side [expr {[lindex $nets 0] eq [lindex $nets 2] ? "top" : "bottom"}]
+                    lassign [dict get $ends $side] xt yt
+                    wire1 $xg $yt $yc
+                    rect m1 $xt [expr {$yt - 0.115}] $xg [expr {$yt + 0.115}]
+                    set diode [list $xg $yc]
+                } elseif {[dict exists $options follow]} {
+                    lassign $diode xd yd
+                    rect m1 $xd [expr {$yc - 0.115}] $xg [expr {$yc + 0.115}]
+                } else {
+                    connect [dict get $route gate] [lindex $nets 2] {*}[dict get $ends gate]
+                }
+            }
             set left [expr {$x - $w / 2.0 - 0.35}]
             set right [expr {$x + $w / 2.0 + 0.7}]
-            set half [expr {$l / 2.0 + 0.5}]
+        }
+        if {$well ne $previous && $run ne ""} {
+            lappend wells $run
+            set run {}
         }
         if {$type eq "p"} {
             if {$run eq ""} {set run [list $left $right $half]}
             lset run 1 $right
             lset run 2 [expr {max([lindex $run 2], $half)}]
-        } elseif {$run ne ""} {
-            lappend wells $run
-            set run {}
         }
-        set previous $type
+        set previous $well
         set x [expr {$x + $w / 2.0 + 1.0}]
     }
     if {$run ne ""} {lappend wells $run}
     foreach well $wells {
         lassign $well left right half
-        rect nwell [expr {$left - 0.3}] [expr {$yc - $half}] [expr {$right + 0.3}] [expr {$yc + $half}]
+        if {$align eq "center"} {
+            set y1 [expr {$edge - $half}]
+            set y2 [expr {$edge + $half}]
+        } else {
+            set y1 $edge
+            set y2 [expr {$edge + $sign * 2.0 * $half}]
+        }
+        rect nwell [expr {$left - 0.3}] $y1 [expr {$right + 0.3}] $y2
     }
     return $x
 }
 
-# A matched pair or mirror in common centroid: each device split into two
-# fingers as A B B A, or A B where a finger would fall under the kit's
-# narrowest width, with a dummy finger at each end.
-proc centroid {key_a key_b top dummy_net} {
+# A matched pair or mirror in common centroid: each device split into
+# fingers as A B B A, repeated for wide devices, or A B where a finger would
+# fall under the kit's narrowest width, with a dummy finger at each end.
+# middle is an item put between the two B fingers of each group, for a well
+# or substrate tie, and where there are several groups also between them and
+# at both ends.
+proc centroid {key_a key_b top dummy_net {options {}} {dummy_options {}} {middle {}}} {
     set a [mos $key_a]
-    set b [mos $key_b]
     set model [dict get $a model]
     set w [dict get $a w]
     set l [dict get $a l]
-    set fingers [expr {$w >= 0.84 ? 2 : 1}]
+    # Wide devices take more A B B A groups, so that no finger is wider than
+    # 5 um and every p diffusion stays within 15 um of its well tie (LU.3).
+    set groups [expr {$w >= 0.84 ? int(ceil($w / 10.0)) : 0}]
+    set fingers [expr {$groups ? 2 * $groups : 1}]
     set finger_w [expr {$w / $fingers}]
-    set a_item [list mos $key_a $top $fingers]
-    set b_item [list mos $key_b $top $fingers]
-    set order [expr {$fingers == 2 ? [list $a_item $b_item $b_item $a_item] : [list $a_item $b_item]}]
+    set a_options $options
+    set b_options $options
+    if {[dict exists $options diode]} {
+        set b_options [dict remove $options diode]
+        dict set b_options follow 1
+    }
+    set a_item [list mos $key_a $top $fingers $a_options]
+    set b_item [list mos $key_b $top $fingers $b_options]
+    set inner [expr {$middle eq "" ? {} : [list $middle]}]
+    if {$groups} {
+        set order {}
+        for {set group 0} {$group < $groups} {incr group} {
+            if {$groups > 1} {lappend order {*}$inner}
+            lappend order $a_item $b_item {*}$inner $b_item $a_item
+        }
+        if {$groups > 1} {lappend order {*}$inner}
+    } else {
+        set order [list $a_item $b_item]
+    }
     set name [string map {/ _} $key_a]
-    return [list [list dummy $model $finger_w $l $dummy_net ${name}_dummy_left] {*}$order \
-        [list dummy $model $finger_w $l $dummy_net ${name}_dummy_right]]
+    return [list [list dummy $model $finger_w $l $dummy_net ${name}_dummy_left $dummy_options] {*}$order \
+        [list dummy $model $finger_w $l $dummy_net ${name}_dummy_right $dummy_options]]
 }
 
 # RESISTOR ARRAY
@@ -345,10 +492,15 @@ proc centroid {key_a key_b top dummy_net} {
 # Neighbours are joined in metal 1 at alternate ends: odd joins at the top,
 # even joins at the bottom, so every tap and vl_tap lands on the bottom row.
 set pitch 1.17
+set bottom_count [llength [array names devices ladder/xbottom*]]
+set base_count [llength [array names devices ladder/xbase*]]
+if {$bottom_count % 2 || $base_count % 2} {
+    error "R_b and the string below tap 0 need even piece counts, not $bottom_count and $base_count"
+}
 set strips {}
 lappend strips [list dummy_left [size_of ladder/xbottom1 l]]
-for {set k 1} {$k <= 64} {incr k} {lappend strips [list xbottom$k [size_of ladder/xbottom$k l]]}
-for {set k 1} {$k <= 28} {incr k} {lappend strips [list xbase$k [size_of ladder/xbase$k l]]}
+for {set k 1} {$k <= $bottom_count} {incr k} {lappend strips [list xbottom$k [size_of ladder/xbottom$k l]]}
+for {set k 1} {$k <= $base_count} {incr k} {lappend strips [list xbase$k [size_of ladder/xbase$k l]]}
 for {set k 1} {$k <= 63} {incr k} {
     lappend strips [list xstep${k}_a [size_of ladder/xstep${k}_a l]]
     lappend strips [list xstep${k}_b [size_of ladder/xstep${k}_b l]]
@@ -393,14 +545,15 @@ foreach {i side} [list 0 -1 [expr {$strip_count - 1}] 1] {
     rect m1 $outer $top1 [expr {$x - $side * 0.295}] $top2
 }
 
-label_at vl_tap m1 [expr {64.5 * $pitch}] 1.0
+label_at vl_tap m1 [expr {($bottom_count + 0.5) * $pitch}] 1.0
 
 # Tap K sits on the bottom join of step K and step K + 1; tap 63 on the last
 # strip alone.
 proc tap_x {k} {
-    global pitch
-    if {$k == 63} {return [expr {218 * $pitch}]}
-    return [expr {(92.5 + 2 * $k) * $pitch}]
+    global pitch bottom_count base_count
+    set first [expr {$bottom_count + $base_count}]
+    if {$k == 63} {return [expr {($first + 126) * $pitch}]}
+    return [expr {($first + 0.5 + 2 * $k) * $pitch}]
 }
 set x_dummy_right [expr {($strip_count - 1) * $pitch}]
 
@@ -494,7 +647,9 @@ for {set level 0} {$level < 6} {incr level} {
     tap ntap $x_vdd_column $y
     tap ptap $x_vss_column $y
 
+    set crossings {}
     draw_channel tree$level
+    if {[llength $crossings] > 0} {error "stubs cross: [join $crossings {; }]"}
     set first_trim_x [lindex [lsort -real -index 1 [lsearch -all -inline -index 0 $channels(tree$level/stubs) trim$level]] 0 1]
     label_at trim$level m2 [expr {$first_trim_x + 0.4}] $trim_track
 }
@@ -517,9 +672,9 @@ foreach name [array names select_stubs] {
 set tree_bottom [expr {[level_y 5] - 2.4}]
 
 # SPINE
-# Nets that leave a channel run on vertical metal 1 lines at the left edge,
-# where every port of the left blocks is labelled.
-set spine_nets {vss vdd vc tap63 vbp vbn vbn_ramp dump up vref down vh vl chg chg_b set reset}
+# Nets of the matched row that leave its channels run on vertical metal 1
+# lines at the left edge, where vdd, vss and vbp are labelled.
+set spine_nets {vss vdd tap63 vbp vbn_ramp}
 set spine_x0 [expr {0.5 * $pitch}]
 set index 0
 foreach net $spine_nets {
@@ -527,27 +682,14 @@ foreach net $spine_nets {
     set spine($net/ys) {}
     incr index
 }
+set spine(/channels) {above_a below_a}
 set rows_x [expr {$spine_x0 + $track_pitch * $index + 1.0}]
 set rows_limit [expr {$x_vss_column - 2.0}]
 
-# MATCHED UNITS, RAMP AND COMPARATORS
-# Three rows under R_b, between channels of tracks. The rows' depth follows
-# the longest channel in them.
-proc row_half {items} {
-    set half 0.7
-    foreach item $items {
-        switch [lindex $item 0] {
-            mos {set half [expr {max($half, [dict get [mos [lindex $item 1]] l] / 2.0 + 0.3)}]}
-            dummy {set half [expr {max($half, [lindex $item 3] / 2.0 + 0.3)}]}
-        }
-    }
-    return $half
-}
-
-proc unit_pair {key} {return [list [list mos $key s 2] [list mos $key s 2]]}
-
+# MATCHED ROW
 # The unit copies of I in one common-centroid line: ladder unit, reference,
-# charge and hold units mirrored about the quarter hold unit.
+# charge and hold units mirrored about the quarter hold unit. The NMOS mirror
+# follows in its own centroid.
 set unit [mos ladder/xunit]
 set unit_finger [expr {[dict get $unit w] / 2.0}]
 set unit_l [dict get $unit l]
@@ -558,84 +700,173 @@ set pmos_units [list \
     [list mos ramp/XMhold s 2] [list mos ramp/XMup s 2] [list mos ramp/XMref s 2] [list mos ladder/xunit s 2] \
     [list dummy [dict get $unit model] $unit_finger $unit_l vdd unit_dummy_right]]
 
-set row_a [list {ntap} {*}$pmos_units {ntap} {gap 1.0} {ptap} {*}[centroid ramp/XMref_diode ramp/XMdown s vss] {ptap}]
+set row_a [list {ntap} {*}$pmos_units {mos ramp/XMref_switch d} {ntap} {gap 1.0} \
+    {ptap} {*}[centroid ramp/XMref_diode ramp/XMdown s vss] {ptap}]
 
-set row_b [list \
-    {ntap} {mos ramp/XMref_switch s} {mos ramp/XMup_vc s} {mos ramp/XMup_dump s} {ntap} \
-    {ptap} {mos ramp/XMdown_dump s} {mos ramp/XMdown_vc s} {mos ramp/XMdump s} \
-    {ptap} {mos comp_hi/XMtail d} {*}[centroid comp_hi/XMin_p comp_hi/XMin_n s vss] \
-    {mos comp_hi/XMsink_b d} {mos comp_hi/XMsink_a s} {mos comp_hi/XMinv1_n s} {mos comp_hi/XMinv2_n s} {ptap} \
-    {ntap} {*}[centroid comp_hi/XMload_d comp_hi/XMload_o s vdd] \
-    {mos comp_hi/XMgain s} {mos comp_hi/XMlimit_p d} {mos comp_hi/XMinv1_p s} {mos comp_hi/XMinv2_p s} {ntap}]
-
-set row_c [list \
-    {ntap} {mos comp_lo/XMtail_a d} {mos comp_lo/XMtail_b d} {*}[centroid comp_lo/XMin_p comp_lo/XMin_n s vdd] \
-    {mos comp_lo/XMsource s} {mos comp_lo/XMinv_p s} {ntap} \
-    {ptap} {*}[centroid comp_lo/XMload_d comp_lo/XMload_o s vss] \
-    {mos comp_lo/XMgain s} {mos comp_lo/XMinv_n s} {mos comp_lo/XMlimit_n d} {ptap}]
-
-# Tracks from top to bottom. A row's stubs never cross into another row's
-# channel, so nets that both rows use have a track on each side and meet on
-# the spine. vc keeps its distance from chg and chg_b.
 set y -1.4
-set y [channel above_a $y {vdd vss}]
+set y [channel above_a $y {vdd vss vbn_ramp}]
 set y_a [expr {$y - 0.4 - [row_half $row_a]}]
 set y [channel below_a [expr {$y_a - [row_half $row_a] - 0.4}] {vdd tap63 vbp dump up vref vbn_ramp down vss}]
-set y [channel above_b $y {vref up down vss vdd hi_tail hi_sink hi_limit}]
-set y_b [expr {$y - 0.4 - [row_half $row_b]}]
-set y [channel below_b [expr {$y_b - [row_half $row_b] - 0.4}] \
-    {vbn_ramp chg chg_b dump vdd vss vbn hi_buffer reset hi_stage2 hi_mirror hi_stage1 vh vc}]
-set y [channel above_c $y {vdd lo_tail vss lo_limit}]
-set y_c [expr {$y - 0.4 - [row_half $row_c]}]
-set y [channel below_c [expr {$y_c - [row_half $row_c] - 0.4}] {vdd vbp lo_stage2 set vss lo_mirror lo_stage1 vl vc}]
 set y [channel power [expr {$y - 0.3}] {vss vdd}]
+set end [row above_a below_a $rows_x $y_a $row_a]
+if {$end > $rows_limit} {error "the matched row ends at $end um, past $rows_limit um"}
 
-foreach {name above below yc items} [list a above_a below_a $y_a $row_a b above_b below_b $y_b $row_b c above_c below_c $y_c $row_c] {
-    set end [row $above $below $rows_x $yc $items]
-    if {$end > $rows_limit} {error "row $name ends at $end um, past $rows_limit um"}
+# RAMP AND COMPARATORS
+# One compact cluster above the short code steps: p sections standing on the
+# middle channel and n sections hanging from it, so that the inner nets of
+# both comparators need short stubs only. The ramp switches sit at the left
+# end beside the MIM, then comp_hi, then comp_lo, whose input pair has a well
+# of its own on the tail with a tail track right above it.
+set cluster_x [expr {($bottom_count + $base_count) * $pitch + 1.5}]
+set cluster_width 330.0
+
+set hi_p [list \
+    {ntap} {mos ramp/XMup_vc s} {mos ramp/XMup_dump s} {gap 9.3} {ntap} \
+    {*}[centroid comp_hi/XMload_d comp_hi/XMload_o s vdd {diode 1}] \
+    {mos comp_hi/XMgain s} {ntap} {gap 11.0} {mos comp_hi/XMlimit_p d 1 {gate above}} {mos comp_hi/XMinv1_p s} {mos comp_hi/XMinv2_p s} {ntap}]
+
+set lo_p [list \
+    {ntap lo_tail lo_tail_c} \
+    {*}[centroid comp_lo/XMin_n comp_lo/XMin_p s lo_tail {top lo_tail_c} {top lo_tail_c tied 1} {ntap lo_tail lo_tail_c}] \
+    {ntap lo_tail lo_tail_c} \
+    {ntap} {mos comp_lo/XMsource s} {mos comp_lo/XMinv_p s} \
+    {mos comp_lo/XMtail_a s 1 {bottom lo_tail_c}} {mos comp_lo/XMtail_b s 1 {bottom lo_tail_c}} \
+    {mos comp_lo/XMbias_a d} {mos comp_lo/XMbias_b s} {ntap}]
+
+set hi_n [list \
+    {ptap} {mos ramp/XMdown_vc d 1 {gate above}} {mos ramp/XMdown_dump d 1 {gate above}} {mos ramp/XMdump d 1 {gate above}} \
+    {mos comp_hi/XMtail s} {*}[centroid comp_hi/XMin_n comp_hi/XMin_p d vss {gate above} {} {ptap}] \
+    {mos comp_hi/XMsink_a d} {mos comp_hi/XMsink_b s} {mos comp_hi/XMinv1_n d 1 {gate above}} {mos comp_hi/XMinv2_n d 1 {gate above}} {ptap}]
+
+set lo_n [list \
+    {gap 105} {ptap} {*}[centroid comp_lo/XMload_d comp_lo/XMload_o d vss {diode 1}] \
+    {*}[centroid comp_lo/XMload_d_low comp_lo/XMload_o_low s vss {gate above}] \
+    {mos comp_lo/XMclamp d 1 {gate above}} {mos comp_lo/XMref_clamp d 1 {diode 1}} {mos comp_lo/XMref_gain s 1 {diode 1}} \
+    {mos comp_lo/XMgain d 1 {gate above}} {mos comp_lo/XMinv_n d 1 {gate above}} {mos comp_lo/XMlimit_n s 1 {gate above}} {ptap}]
+
+proc height {items} {
+    set half 0.0
+    foreach item $items {set half [expr {max($half, [item_half $item])}]}
+    return [expr {2.0 * $half}]
+}
+set pair_height [height [lrange [centroid comp_lo/XMin_n comp_lo/XMin_p s lo_tail] 1 end-1]]
+
+# Tracks from top to bottom. Nets of the p sections lie above those of the n
+# sections, so that stubs from both sides do not meet. vc keeps the inner
+# nets between it and chg and chg_b.
+proc cluster_channels {top} {
+    global hi_p lo_p hi_n lo_n pair_height
+    set y [channel above_c $top {vdd vss {up hi_limit lo_bias_mid}}]
+    set y_p [expr {$y - 0.4 - max([height $hi_p], [height $lo_p])}]
+    channel lo_tail_c [expr {$y_p + $pair_height + 1.0}] {lo_tail}
+    set y [channel middle_c [expr {$y_p - 0.4}] \
+        {vbp {chg hi_buffer} {chg_b hi_stage2 lo_stage2} vdd {hi_stage1 lo_stage1} vl {hi_mirror lo_mirror} \
+        {dump reset set} lo_clamp_bias vh vc vss}]
+    set y_n [expr {$y - 0.4}]
+    set y [channel below_c [expr {$y_n - max([height $hi_n], [height $lo_n]) - 0.4}] {vss {hi_tail lo_limit} {hi_sink lo_replica} lo_load_d_mid lo_load_o_mid lo_stage1 down vbn}]
+    return [list $y_p $y_n $y]
 }
 
-# A net in two channels must be on the spine.
-foreach channel {above_a below_a above_b below_b above_c below_c} {
-    foreach stub $channels($channel/stubs) {dict set seen([lindex $stub 0]) $channel 1}
+# The cluster's foot clears the tallest strip beneath it.
+set clear 0.0
+set index 0
+foreach strip $strips {
+    set x [expr {$index * $pitch}]
+    if {$x > $cluster_x - 1.0 && $x < $cluster_x + $cluster_width} {
+        set clear [expr {max($clear, [lindex $strip 1] + 6.0)}]
+    }
+    incr index
 }
-foreach net [array names seen] {
-    if {[dict size $seen($net)] > 1 && ![info exists spine($net)]} {error "net $net spans channels but has no spine line"}
-}
-foreach channel {above_a below_a above_b below_b above_c below_c} {draw_channel $channel}
+set height [expr {-[lindex [cluster_channels 0.0] 2]}]
+lassign [cluster_channels [expr {$clear + $height}]] y_p y_n
+set hi_end [row above_c middle_c $cluster_x $y_p $hi_p bottom]
+puts "hi p ends at $hi_end"
+set lo_x [expr {$hi_end + 2.0}]
+set end_p [row above_c middle_c $lo_x $y_p $lo_p bottom]
+set hi_end [row middle_c below_c $cluster_x $y_n $hi_n top]
+puts "hi n ends at $hi_end"
+set end_n [row middle_c below_c [expr {max($lo_x, $hi_end + 1.0)}] $y_n $lo_n top]
+set end [expr {max($end_p, $end_n)}]
+puts "cluster ends at $end um"
+if {$end > $cluster_x + $cluster_width} {error "the cluster ends at $end um, past [expr {$cluster_x + $cluster_width}] um"}
 
 # MIM CAPACITOR
-# Four units in one 2 by 2 cell over the bottom of R_b, whose bottom plate
-# shields vc from the strips. The generator joins the plates by column only,
-# so the top plates are joined below the cell and the bottom plates above it.
-set mim_x 18.01
-set mim_y 17.85
+# Four units in one 2 by 2 cell over the top of R_b, left of the cluster, with
+# the top plate on vc. The generator joins the plates by column only, so the
+# top plates are joined below the cell and the bottom plates above it.
+set vc_y [dict get $channels(middle_c) vc]
+set mim_x [expr {$cluster_x - 21.0}]
+set mim_y [expr {min($vc_y + 1.15, 102.0 - 35.3) + 17.65}]
 place [device_cell cap_mim_m3_1 w 16.05 l 16.05 nx 2 ny 2] 0 $mim_x $mim_y mim
 set mim_bottom [expr {$mim_y - 17.65}]
 set mim_top [expr {$mim_y + 17.65}]
 
-set vc_y -0.95
+set vc_x [expr {$mim_x + 19.3}]
+set join_y [expr {$mim_bottom - 1.15}]
 foreach tab {-10.545 8.565} {
-    rect m4 [expr {$mim_x + $tab}] [expr {$vc_y - 0.2}] [expr {$mim_x + $tab + 0.52}] $mim_bottom
+    rect m4 [expr {$mim_x + $tab}] [expr {$join_y - 0.2}] [expr {$mim_x + $tab + 0.52}] $mim_bottom
 }
-rect m4 [expr {$spine(vc) - 0.25}] [expr {$vc_y - 0.2}] [expr {$mim_x + 9.085}] [expr {$vc_y + 0.2}]
-via3 $spine(vc) $vc_y
-square m3 $spine(vc) $vc_y 0.26
-via2 $spine(vc) $vc_y
-via1 $spine(vc) $vc_y
-lappend spine(vc/ys) $vc_y
+rect m4 [expr {$mim_x - 10.545}] [expr {$join_y - 0.2}] [expr {$vc_x + 0.25}] [expr {$join_y + 0.2}]
+rect m4 [expr {$vc_x - 0.25}] [expr {min($join_y, $vc_y) - 0.2}] [expr {$vc_x + 0.25}] [expr {max($join_y, $vc_y) + 0.2}]
+via3 $vc_x $vc_y
+square m3 $vc_x $vc_y 0.26
+via2 $vc_x $vc_y
+connect middle_c vc $vc_x $vc_y
 
 foreach strip {-1.12 17.99} {
     rect m4 [expr {$mim_x + $strip}] $mim_top [expr {$mim_x + $strip + 0.52}] [expr {$mim_top + 0.8}]
 }
 rect m4 [expr {$mim_x - 1.12}] [expr {$mim_top + 0.3}] [expr {$mim_x + 18.51}] [expr {$mim_top + 0.8}]
 
-# The bottom plate reaches vss through a metal 3 tongue at its left edge,
-# clear of the capm, down onto the left dummy's tie.
-set tongue_x -0.9
-rect m3 [expr {$tongue_x - 0.3}] 1.0 [expr {$mim_x - 18.51 + 0.1}] 1.6
-via2 $tongue_x 1.3
-via1 $tongue_x 1.3
+# LINKS
+# Metal 3 columns left of the MIM carry the cluster's supplies, vbp and the
+# ramp's currents down to the matched row's channel. vss is the column next to
+# the MIM, whose bottom plate reaches it through a metal 3 tongue.
+set link_nets {dump down up vbp vdd vss}
+set index [llength $link_nets]
+foreach net $link_nets {
+    set link($net) [expr {$mim_x - 21.0 - 0.8 * ($index - 1)}]
+    set link($net/ys) {}
+    incr index -1
+}
+set link(/channels) {below_a above_c middle_c below_c}
+
+# The clamp's source reaches stage1 through a metal 3 link of its own right
+# over it, since its drain takes the middle channel at the same x.
+foreach stub $channels(below_c/stubs) {
+    lassign $stub net x
+    if {$net eq "lo_stage1"} {set link(lo_stage1) $x}
+}
+set link(lo_stage1/ys) {}
+lappend link_nets lo_stage1
+set tongue_y [expr {$mim_bottom + 1.3}]
+rect m3 [expr {$link(vss) - 0.15}] [expr {$tongue_y - 0.3}] [expr {$mim_x - 18.41}] [expr {$tongue_y + 0.3}]
+lappend link(vss/ys) $tongue_y
+
+# A net in two channels of one region must have a spine line or a link.
+foreach channel {above_a below_a above_c lo_tail_c middle_c below_c} {
+    foreach stub $channels($channel/stubs) {dict set seen([lindex $stub 0]) $channel 1}
+}
+foreach net [array names seen] {
+    if {[dict size $seen($net)] > 1 && ![info exists spine($net)] && ![info exists link($net)]} {
+        error "net $net spans channels but has neither a spine line nor a link"
+    }
+}
+set crossings {}
+foreach channel {above_a below_a above_c lo_tail_c middle_c below_c} {draw_channel $channel}
+if {[llength $crossings] > 0} {error "stubs cross: [join $crossings {; }]"}
+
+foreach net $link_nets {
+    set ys $link($net/ys)
+    if {[llength $ys] < 2} {error "link $net reaches only [llength $ys] track"}
+    rect m3 [expr {$link($net) - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$link($net) + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# Cluster ports on their tracks, at the first stub.
+foreach {net channel} {vh middle_c vl middle_c chg middle_c chg_b middle_c set middle_c reset middle_c vbn below_c} {
+    label_at $net m2 $channels($channel/start/$net) [dict get $channels($channel) $net]
+}
 
 # POWER
 # Rails across the bottom join the spine, the inverter column and the right
@@ -669,7 +900,7 @@ foreach net $spine_nets {
     set low [tcl::mathfunc::min {*}$ys]
     set high [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.6)}]
     wire1 $spine($net) [expr {$low - 0.16}] [expr {$high + 0.16}]
-    if {$net ni {vc tap63 vbn_ramp dump up vref down}} {label_at $net m1 $spine($net) [expr {$low + 0.45}]}
+    if {$net in {vss vdd vbp}} {label_at $net m1 $spine($net) [expr {$low + 0.45}]}
 }
 
 # OUTPUT
