@@ -97,8 +97,8 @@ let step_max = -1e9
 echo "code  r2_mohm  step_over_law"
 let k = 1
 while k < 64
-  let law_high = (1 / (2 * (152.9e3 - 1.449e3 * k)) - 0.79u) / 2.15p
-  let law_low = (1 / (2 * (152.9e3 - 1.449e3 * (k - 1))) - 0.79u) / 2.15p
+  let law_high = (1 / (2 * (151.9e3 - 1.432e3 * k)) - 1.20u) / 2.33p
+  let law_low = (1 / (2 * (151.9e3 - 1.432e3 * (k - 1))) - 1.20u) / 2.33p
   let ratio = (r2[k] - r2[k - 1]) / (law_high - law_low)
   if ratio < step_min
     let step_min = ratio

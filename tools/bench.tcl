@@ -114,7 +114,7 @@ proc bench::schedule {codes periods_per_code settle expected} {
 
 # Frequency law of the ladder at typical, in Hz.
 proc bench::law {code} {
-    return [expr {152.9e3 - 1.449e3 * $code}]
+    return [expr {151.9e3 - 1.432e3 * $code}]
 }
 
 # RUNNING

@@ -3,11 +3,11 @@
 # Frequency at typical falls by f_step_hz a code from f_top_hz. c_ramp and
 # t_delay are the effective values read off a whole-circuit trim run, so the
 # law is what the oscillator does rather than what the bare parts promise.
-set f_top_hz 152.9e3
-set f_step_hz 1.449e3
+set f_top_hz 151.9e3
+set f_step_hz 1.432e3
 set codes 64
-set c_ramp 2.15e-12
-set t_delay 0.79e-6
+set c_ramp 2.33e-12
+set t_delay 1.20e-6
 
 # RES_HIGH_PO MODEL
 # Typical values from the kit's model. The head has no temperature
