@@ -82,7 +82,7 @@ CROSSING_BENCHES := ptat_ac ptat_start follower_ac ladder_dc delay mismatch
 CROSSING_RUNS := $(foreach corner,$(PASSIVE_CROSSINGS),build/records/crossings/$(corner)/startup_cal) \
     $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/records/crossings/$(corner)/$(bench)))
 
-crossings: rtl
+crossings: rtl layout
 	rm -rf build/records/crossings
 	tclsh tools/records.tcl stamp build/records/crossings
 	$(MAKE) --no-print-directory -j$(CORES) crossing-runs
@@ -99,13 +99,13 @@ build/records/crossings/%.status:
 crossings-doc:
 	tclsh tools/records.tcl crossings doc/crossings.md $(CROSSING_RUNS)
 
-mismatch-record: rtl
+mismatch-record: rtl layout
 	rm -rf build/records/mismatch
 	tclsh tools/records.tcl stamp build/records/mismatch
 	tclsh tools/records.tcl run build/records/mismatch/run $(RECORDS) mismatch ss_cold,ff_hot $(CORES) "$(SAMPLES)"
 	$(MAKE) --no-print-directory records-doc
 
-drift-record: rtl
+drift-record: rtl layout
 	rm -rf build/records/drift
 	tclsh tools/records.tcl stamp build/records/drift
 	tclsh tools/records.tcl run build/records/drift/run $(RECORDS) drift tt,ss_cold $(CORES) "$(SAMPLES)"

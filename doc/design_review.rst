@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete
 cases through it at the worst corner. The table keeps each finding with its
 failing case, its severity, the fix we took and the test or run that shows
-it. A second review of the plan added findings 17 and 18. Where a test
+it. A second review of the plan added findings 17 and 18, and a review of
+the first circuit, run at the crossings of the ranges and with more
+mismatch samples, added findings 19 to 24. Where a test
 belongs to a part that is not built yet, the table says so and the part
 stands in ``signoff/pending``. Figures in the failing-case and fix columns
 are the review's arithmetic on the kit's models and the plan, not
@@ -146,7 +148,9 @@ simulation; a figure in the test column names the bench that made it.
      - The drawn core is one cell, runrc_core, holding ladder, ramp and both
        comparators with the three units in one group; its DRC, LVS and
        extracted netlist feed those rows.
-     - Not built yet: ``runrc_core`` stands in ``signoff/pending``.
+     - ``signoff run signoff/runrc_core.toml``: DRC zero in both decks, LVS
+       match and core_start at tt, ss_cold and ff_hot on the extracted core;
+       every row of ``signoff/runrc.toml`` simulates the extracted core.
    * - 18
      - cal_en falls just after a counted edge at code 40 and rises just
        before a later edge: almost a period of reference cycles is lost, the
@@ -157,3 +161,70 @@ simulation; a figure in the test column names the bench that made it.
        reset state, so raising cal_en starts again from the 16-period wait.
      - Logic testbench cases ``pause_done``, ``pause_code_36`` and
        ``pause_restarted``; the last two fail on the logic without the fix.
+   * - 19
+     - Offsets set the untrimmed spread: 10.4 % period sigma at ss_cold from
+       comparator pairs of W 2 L 1 (11 to 12 mV each), and CI's 20 seeds pass
+       by luck.
+     - breaks mismatch_cover in production
+     - Comparator pairs and loads, follower pairs and loads sized for 2.5 and
+       2 mV; comp_lo gets a standard-Vt pair, series loads and a clamp that
+       keeps stage1 off the rail; every matched current unit is W=4 L=20.
+     - ``offset`` bench (``records/runrc_records.toml``, 40 samples,
+       schematic): comp_hi 2.1 and 1.8 mV, comp_lo 2.37 and 2.21 mV,
+       follower_hi 1.6 and 1.5 mV, follower_lo 1.6 and 1.4 mV at ss_cold and
+       ff_hot. ``make mismatch-record`` (extracted core, 40 seeds):
+       RECORD_SIGMA. CI's ``mismatch`` row keeps 20 seeds.
+   * - 20
+     - The trim range sat off centre at the crossings: f(61) = 96.0 kHz at
+       ss, low passives, 0 C, 1.5 V, and 3 of 20 seeds missed.
+     - breaks mismatch_cover at a crossing
+     - Law refitted to the extracted circuit: 151.9 kHz at code 0 and
+       1.432 kHz a code at tt, with T_D 1.20 us and C 2.33 pF read off the
+       extracted whole circuit; nominal 100 kHz lies 16.5 kHz or more inside
+       codes 2 and 61 at the three corners and the five crossings.
+     - ``mismatch`` nominal runs at the eight corners (extracted core): the
+       thinnest ends are f(2) = 117.5 kHz at ss_cold and f(61) = 83.5 kHz at
+       ff, 70 C, 1.5 V with low passives. The crossing that broke stands as
+       the row ``mismatch_cover_lowrc`` of ``signoff/runrc.toml`` (20 seeds
+       at ss_cold with the low passive sections).
+   * - 21
+     - Frozen-code drift grows with mismatch, because an offset is fixed in
+       mV while the swing is PTAT.
+     - risks drift on real parts
+     - The offset fix of finding 19.
+     - ``make drift-record`` (4 seeds at tt and ss_cold, extracted core):
+       DRIFT_RECORD.
+   * - 22
+     - The threshold tree uses single lvt devices, not the transmission gates
+       that the specification names, and the choice was recorded nowhere.
+     - risk, undocumented deviation
+     - Kept, because it halves the whole circuit's CPU time. A single nfet
+       serves taps up to 0.95 V at 70 C and a single pfet taps down to
+       0.70 V at 0 C; a subtree whose taps span both windows gets a
+       transmission gate (2 of 126 switches with the present law).
+     - ``make crossings`` (``doc/crossings.md``, ladder_dc at the five
+       crossings, schematic ladder): every tap reached in order (steps 78 to
+       126 % of the law's), settling 10.5 to 19.5 us after the largest code
+       step with a count error of 0.048 step or less, and at most 4.2 uV
+       between vh_tap and the selected tap (gmin leakage included).
+   * - 23
+     - follower_ac drove vh only to 1.06 V, below the 1.12 V the ladder
+       reaches at 70 C and 1.5 V.
+     - bench gap
+     - follower_ac adds vh at the top of its range for the corner's
+       temperature (0.93, 1.03, 1.20 V at 0, 27, 70 C), at the corner's
+       supply and at 1.5 V.
+     - ``follower_ac`` at every corner in CI; worst pm_hi_deg 65.1 at ff,
+       70 C, 1.5 V, low passives (``doc/crossings.md``).
+   * - 24
+     - The schematic wrote res_high_po w=0.69 and w=0.35 while Magic draws
+       and extracts the fixed-width devices, said to read 6.5 and 13.9 %
+       higher.
+     - breaks centring and headroom at extraction
+     - Every resistor is written as sky130_fd_pr__res_high_po_0p69 or _0p35.
+       In the models that signoff loads (libs.tech/combined) both names give
+       the same value, 46.77 kOhm for 0.69 by 98.19 um at tt and 27 C; the
+       higher values belong to libs.tech/ngspice, which no bench loads.
+     - LVS of runrc_core matches every resistor; ``ladder_dc`` at ff, 70 C,
+       1.5 V, low passives: 0.51 V of headroom at the top tap
+       (``doc/crossings.md``).

@@ -590,6 +590,14 @@ proc records::mismatch_section {folder} {
             if {$found eq ""} {lappend problems "mismatch at $corner: values.csv holds no $row"}
             lappend spreads $found
         }
+        # Where signoff gave no statistic, because a sample failed, the
+        # spread of the samples that ran is computed here and marked.
+        foreach index {0 1} list [list $low $high] {
+            if {[lindex $spreads $index] eq "" && [llength $list] > 1} {
+                lassign [statistics $list] mean sigma
+                lset spreads $index "[format %.3f [expr {100.0 * $sigma / $mean}]] % (own, [llength $list] samples)"
+            }
+        }
         set count [llength [lsearch -all -not [dict keys [dict get $samples $corner]] nominal]]
         if {[llength $low] == 0} {
             append text "| $corner | $count | $failed | | [lindex $spreads 0] | | [lindex $spreads 1] | | |\n"
@@ -602,8 +610,9 @@ proc records::mismatch_section {folder} {
         lappend worst_lines "- $corner, sample [dict get $worst sample]: [format %.2f [dict get $worst f_low_code_khz]] kHz at code 2,\
             [format %.2f [dict get $worst f_high_code_khz]] kHz at code 61, cover [format %.2f [dict get $worst cover_khz]] kHz."
     }
-    append text "\nThe sigma/mean columns are signoff's statistic over the samples that ran\n"
-    append text "(rows record_spread_code2 and record_spread_code61). The sample with the least cover at each corner:\n\n"
+    append text "\nThe sigma/mean columns are signoff's statistic (rows record_spread_code2 and record_spread_code61),\n"
+    append text "or, marked own, the sample standard deviation over the samples that ran, computed by tools/records.tcl\n"
+    append text "where a failed sample left signoff's statistic out. The sample with the least cover at each corner:\n\n"
     append text "[join $worst_lines \n]\n"
     return [list $text $problems [dict get $status samples]]
 }

@@ -175,6 +175,40 @@ clean-clone run, whose own figures are in the README.
   1.25 I. The whole circuit still draws 1.39 uA at tt (supply row 3 uA,
   stretch 1.5 uA).
 
+## Drawn core
+
+Figures here come from `signoff extract` and `signoff sim` runs of the
+extracted runrc_core, as each note says.
+
+- **The first drawing slowed the oscillator by a fifth.** Every net ran on a
+  long metal 2 track across the block, so vc carried 131 fF of wiring and
+  each comparator's inner nodes 10 to 12 fF. The whole circuit at tt ran
+  124.6 kHz at code 2 and 56.1 kHz at code 61 against 157.0 and 64.1 kHz on
+  the schematic (mismatch bench, --samples 0), about 1.3 us more T_D per
+  period and 6 % more C. The comparators and the ramp switches now sit in
+  one cluster on a shared channel, so comp_hi's inner nodes carry 5 to
+  12 fF. comp_lo's W=30 pair spans about 80 um, so its tail, mirror and
+  stage1 still carry 51, 36 and 33 fF (open), and the law is fitted to the
+  extracted circuit (T_D 1.20 us, C 2.33 pF at tt against 0.79 us and
+  2.15 pF on the schematic).
+- **Magic counts the MIM's own top metal as wiring.** About 96 fF of vc's
+  141 fF to vss appears on a lone extracted 2 by 2 MIM cell, because metal 4
+  over the grounded bottom plate is extracted as wiring on top of the MIM
+  device's own model. It adds about 4.6 % to C in every extracted run. The
+  trim law absorbs it, since the law is fitted to the extracted circuit.
+- **Latch-up rule LU.3 on the wide comp_lo pair.** With two fingers of
+  15 um, p diffusion lay more than 15 um from an n-tap. Wide pairs are now
+  drawn as several A B B A groups of fingers of 5 um at most, with a well
+  tie between groups and at both ends.
+- **Fingers spaced at the full device width.** The row placer advanced by the
+  whole W of a device for each finger, which left 15 um gaps between 5 um
+  fingers. It now divides W by the finger count first.
+- **Lengths read from the ladder.** The first script assumed 64 pieces of R_b
+  and 28 below tap 0, and LVS failed (R_b 6217.6 um long in the schematic,
+  5527 um in the layout) when the law moved. The script counts the pieces
+  in cells/ladder.spice and fails on an odd count, which would put vl_tap at
+  the top of the array.
+
 ## Whole circuit
 
 - **Maximum time step.** With a 200 ns maximum step the whole circuit ran
