@@ -53,7 +53,7 @@ bench::main {
     # FROZEN CODE OVER TEMPERATURE AND SUPPLY
     set levels {1.5 1.8 1.98}
     set settle 70e-6
-    set segment 130e-6
+    set segment 145e-6
     set profile "0 0 20u 1.5"
     set starts [list $settle]
     set ends [list [expr {$settle + $segment}]]

@@ -14,8 +14,10 @@ wire loads of `cells/runrc_analog.spice` between them.
 - mismatch at ff_hot, sample 18 failed: mismatch.tcl: measurement failed: freq.py: error: runt on the clock at 58.914 us, 1.0 ns wide
 - mismatch at ff_hot: values.csv holds no record_spread_code2
 - mismatch at ff_hot: values.csv holds no record_spread_code61
-
-`make drift-record` has not run in this build, so its section is left out.
+- `make drift-record`: signoff sim ended with exit 1, see build/records/drift/run.log
+- drift at ss_cold, sample nominal failed: drift.tcl: measurement failed: freq.py: error: 7 whole periods between 240.0 us and 330.0 us, 8 needed
+- drift at ss_cold, sample 3 failed: drift.tcl: measurement failed: freq.py: error: 7 whole periods between 370.0 us and 460.0 us, 8 needed
+- drift at ss_cold, sample 4 failed: drift.tcl: measurement failed: freq.py: error: 7 whole periods between 240.0 us and 330.0 us, 8 needed
 
 ## Mismatch at codes 2 and 61
 
@@ -27,11 +29,37 @@ and took 1271 s of wall time on 4 cores.
 
 | Corner | Samples | Failed | Code 2 mean | Code 2 sigma/mean | Code 61 mean | Code 61 sigma/mean | Worst cover | Worst sample |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 40 | 0 | 118.06 kHz |  | 51.25 kHz |  | 6.62 kHz | 19 |
-| ff_hot | 40 | 1 | 199.73 kHz |  | 82.95 kHz |  | 14.81 kHz | 22 |
+| ss_cold | 40 | 0 | 118.06 kHz | 3.223 % (own, 40 samples) | 51.25 kHz | 1.969 % (own, 40 samples) | 6.62 kHz | 19 |
+| ff_hot | 40 | 1 | 199.73 kHz | 1.999 % (own, 39 samples) | 82.95 kHz | 1.287 % (own, 39 samples) | 14.81 kHz | 22 |
 
-The sigma/mean columns are signoff's statistic over the samples that ran
-(rows record_spread_code2 and record_spread_code61). The sample with the least cover at each corner:
+The sigma/mean columns are signoff's statistic (rows record_spread_code2 and record_spread_code61),
+or, marked own, the sample standard deviation over the samples that ran, computed by tools/records.tcl
+where a failed sample left signoff's statistic out. The sample with the least cover at each corner:
 
 - ss_cold, sample 19: 106.62 kHz at code 2, 48.31 kHz at code 61, cover 6.62 kHz.
 - ff_hot, sample 22: 208.52 kHz at code 2, 85.19 kHz at code 61, cover 14.81 kHz.
+
+## Drift with the code frozen
+
+Each sample finds its code nearest 100 kHz at 27 C and 1.8 V, freezes it, and steps the supply from 1.5 to 1.98 V at 0, 27 and 70 C.
+The drift row allows at most 4.0 % and its stretch goal at most 1.5 %.
+The run was `signoff sim records/runrc_records.toml drift --corner tt,ss_cold -j 4 --out build/records/drift/run`, from commit 33132e8 with uncommitted changes to doc/crossings.md, doc/failures.md, signoff/pending (2026-12-23 13:06 UTC),
+and took 1713 s of wall time on 4 cores.
+
+| Corner | Sample | Frozen code | Drift |
+|---|---|---|---|
+| tt | nominal | 36 | 1.21 % |
+| tt | 1 | 37 | 0.99 % |
+| tt | 2 | 35 | 1.18 % |
+| tt | 3 | 35 | 1.37 % |
+| tt | 4 | 35 | 1.37 % |
+| ss_cold | nominal | failed | |
+| ss_cold | 1 | 19 | 1.47 % |
+| ss_cold | 2 | 18 | 1.86 % |
+| ss_cold | 3 | failed | |
+| ss_cold | 4 | failed | |
+
+- tt, over the samples: mean 1.23 %, sigma 0.18 %, worst 1.37 % (sample 3).
+- ss_cold, over the samples: mean 1.66 %, sigma 0.27 %, worst 1.86 % (sample 2).
+
+The stretch goal of the drift row is not met at ss_cold sample 2 (1.86 %). It gates nothing.
