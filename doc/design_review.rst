@@ -173,7 +173,11 @@ simulation; a figure in the test column names the bench that made it.
        schematic): comp_hi 2.1 and 1.8 mV, comp_lo 2.37 and 2.21 mV,
        follower_hi 1.6 and 1.5 mV, follower_lo 1.6 and 1.4 mV at ss_cold and
        ff_hot. ``make mismatch-record`` (extracted core, 40 seeds):
-       RECORD_SIGMA. CI's ``mismatch`` row keeps 20 seeds.
+       the untrimmed frequency's sigma at
+       code 2 is 3.22 % at ss_cold and 2.00 % at ff_hot, worst cover 6.62 and
+       14.81 kHz (one ff_hot sample failed on a numerical runt). The 3 %
+       budget is missed after three recorded attempts and stays in
+       ``signoff/pending``. CI's ``mismatch`` row keeps 20 seeds.
    * - 20
      - The trim range sat off centre at the crossings: f(61) = 96.0 kHz at
        ss, low passives, 0 C, 1.5 V, and 3 of 20 seeds missed.
@@ -193,7 +197,9 @@ simulation; a figure in the test column names the bench that made it.
      - risks drift on real parts
      - The offset fix of finding 19.
      - ``make drift-record`` (4 seeds at tt and ss_cold, extracted core):
-       DRIFT_RECORD.
+       worst 1.36 % at tt and
+       1.87 % at ss_cold against 1.23 and 1.83 % nominal, so mismatch moves
+       drift by about 0.2 % (sigma 0.18 and 0.19 %).
    * - 22
      - The threshold tree uses single lvt devices, not the transmission gates
        that the specification names, and the choice was recorded nowhere.

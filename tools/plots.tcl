@@ -105,7 +105,7 @@ for {set code 0} {$code < 64} {incr code} {
     if {![dict exists $trim f_code${code}_khz]} {fail "trim run has no figure for code $code"}
     lappend points $code [dict get $trim f_code${code}_khz]
 }
-plot [file join $out trim.png] "Frequency against trim code, tt, 1.8 V, 27 C (schematic)" \
+plot [file join $out trim.png] "Frequency against trim code, tt, 1.8 V, 27 C (extracted core)" \
     "trim code" "frequency (kHz)" [list [list "" $points]]
 
 set series {}
@@ -119,7 +119,7 @@ foreach corner {tt ss_cold ff_hot} {
     }
     lappend series [list "$corner, code [dict get $drift code_frozen]" $points]
 }
-plot [file join $out drift.png] "Frozen-code frequency against temperature, 1.8 V (schematic)" \
+plot [file join $out drift.png] "Frozen-code frequency against temperature, 1.8 V (extracted core)" \
     "temperature (C)" "frequency (kHz)" $series
 
 set wave [file join $runs startup_cal tt startup.txt]
@@ -130,5 +130,5 @@ foreach line [split $output \n] {
     if {![regexp {^(\S+) (\S+)$} $line -> time khz]} {fail "unparsed line from freq.py: $line"}
     lappend points [expr {$time * 1e6}] $khz
 }
-plot [file join $out startup.png] "Start-up and calibration from a 20 us supply ramp, tt (schematic)" \
+plot [file join $out startup.png] "Start-up and calibration from a 20 us supply ramp, tt (extracted core)" \
     "time (us)" "frequency of each period (kHz)" [list [list "" $points]]

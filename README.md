@@ -30,75 +30,104 @@ supply range is 1.5 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Datasheet
 
-Every figure below comes from schematic simulation, with the estimated wire
-loads of `cells/runrc_analog.spice`; no layout is drawn yet. The first table
-is at tt (1.8 V, 27 C).
+Every figure below simulates the drawn and extracted timing core
+(runrc_core: ladder, ramp, comp_hi and comp_lo, capacitance-only
+extraction by signoff) with ptat, the followers and the latch as schematics
+and the estimated wire loads of `cells/runrc_analog.spice` between the
+blocks, unless its row says schematic. The figures come from `.ci/run` on a
+clean clone of commit fee1ead (8 cores, 849 s of wall time, SIGNOFF OPEN for
+`signoff/runrc.toml` and SIGNOFF PASS for `signoff/runrc_core.toml`). The
+first table is at tt (1.8 V, 27 C).
 
-| Figure | Value | Bench, corner | Run seconds |
+| Figure | Value | Bench, corner | Netlist |
 |---|---|---|---|
-| Calibrated frequency, error from 100 kHz | 99.71 kHz, 0.29 % | startup_cal, tt | 868 |
-| Calibrated code | 39 | startup_cal, tt | |
-| Start-up time (first 8 periods within 2 %) | 22.4 us from the start of the ramp | startup_cal, tt | |
-| cal_done | 731 us | startup_cal, tt | |
-| Supply current, running, logic idle | 1.39 uA | supply, tt | 78 |
-| Trim range | 152.4 kHz (code 0) to 68.1 kHz (code 63) | trim, tt | 1405 |
-| Trim step | 1.18 to 1.60 kHz | trim, tt | |
-| Drift with the code frozen at 27 C and 1.8 V | 2.20 % | drift, tt | 1321 |
-| follower_hi, follower_lo phase margin | 69.5, 71.1 deg | follower_ac, tt | 2 |
-| PTAT loop phase margin | 83.7 deg | ptat_ac, tt | 2 |
-| PTAT start-up from a 20 us ramp | 22.2 us | ptat_start, tt | 77 |
-| t_hi, t_lo at the ramp slope with the latch load | 0.139, 0.156 us | delay, tt | 27 |
+| Calibrated frequency, error from 100 kHz | 99.47 kHz, 0.53 % | startup_cal, tt | extracted core |
+| Calibrated code | 36 | startup_cal, tt | extracted core |
+| Start-up time (first 8 periods within 2 %) | 35.2 us from the start of the ramp | startup_cal, tt | extracted core |
+| cal_done | 757 us | startup_cal, tt | extracted core |
+| Supply current, running, logic idle | 1.52 uA | supply, tt | extracted core |
+| Trim range | 152.6 kHz (code 0) to 61.4 kHz (code 63) | trim, tt | extracted core |
+| Trim step | 1.21 to 1.87 kHz | trim, tt | extracted core |
+| Drift with the code frozen at 27 C and 1.8 V | 1.23 % | drift, tt | extracted core |
+| follower_hi, follower_lo phase margin | 68.4, 73.0 deg | follower_ac, tt | schematic |
+| PTAT loop phase margin | 88.8 deg | ptat_ac, tt | schematic |
+| PTAT start-up from a 20 us ramp | 31.8 us | ptat_start, tt | extracted core as load |
+| Start-up at code 32, extracted core alone drawn | 37.5 us, 105.2 kHz | core_start, tt (`signoff/runrc_core.toml`) | extracted core |
+| Core area, wiring capacitance | 53,772 um2, 1489 fF | `signoff/runrc_core.toml` | layout |
 
 The other corners, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cal_corners (cal_typical at tt) | 2 % (1.5 %) | 0.29 %, code 39 | 0.70 %, code 22 | 0.47 %, code 55 |
-| start_time | 200 us | 22.4 us | 27.5 us | 22.9 us |
-| drift | 4 % | 2.20 % | 2.23 % | 2.07 % |
-| drift_stretch (printed only) | 1.5 % | 2.20 % | 2.23 % | 2.07 % |
-| mismatch_cover, 20 fixed seeds | 0 kHz | | 2.40 kHz, worst sample | |
-| follower_hi_pm | 60 deg | 69.5 | 71.2 | 67.8 |
-| follower_lo_pm | 60 deg | 71.1 | 73.6 | 68.1 |
-| ptat_loop_pm | 60 deg | 83.7 | 83.6 | 83.9 |
-| ptat_start | 50 us | 22.2 us | 22.7 us | 21.9 us |
+| cal_corners (cal_typical at tt) | 2 % (1.5 %) | 0.53 %, code 36 | 0.76 %, code 18 | 0.39 %, code 52 |
+| start_time | 200 us | 35.2 us | 46.0 us | 28.1 us |
+| drift | 4 % | 1.23 % | 1.83 % | 0.98 % |
+| drift_stretch (printed only) | 1.5 % | 1.23 % | 1.83 % | 0.98 % |
+| mismatch_cover, 20 fixed seeds | 0 kHz | | 6.63 kHz, worst sample | |
+| mismatch_cover_lowrc, 20 fixed seeds, low passives | 0 kHz | | 15.99 kHz, worst sample | |
+| follower_hi_pm | 60 deg | 68.4 | 71.2 | 64.9 |
+| follower_lo_pm | 60 deg | 73.0 | 77.7 | 69.0 |
+| ptat_loop_pm | 60 deg | 88.8 | 89.0 | 88.7 |
+| ptat_start | 50 us | 31.8 us | 35.5 us | 27.5 us |
+| core_start (`runrc_core.toml`) | 200 us | 37.5 us | 48.5 us | 30.0 us |
 
-The figures come from `make test` on a clean clone of commit 9706eb5 (8
-cores, 1417 s of wall time); a later clean-clone run of 1d853f2, whose
-changes since are comments and a faster runt check, gave the same figures in
-1309 s. t_hi and t_lo are the exception: they come from
-`signoff sim signoff/runrc.toml delay --corner tt`, because no row uses the
-delay bench. Run seconds are the wall time of each bench's run inside the
-9706eb5 run, on one core each with no more runs than cores, so they are close
-to CPU seconds. The whole circuit costs about 670 CPU seconds per simulated
-millisecond with the logic and its 4 MHz reference co-simulated
-(`startup_cal`, 1.3 ms) and about 510 to 560 without them (`trim`, 2.78 ms;
-`drift`, 2.36 ms in five runs). Every
-whole-circuit run but `supply` uses a 10 ns maximum step, which reads the
-period about 0.15 % short against a 5 ns step.
+mismatch_cover_lowrc is the project's own row: the mismatch run at ss_cold
+with the kit's low resistor and capacitor sections, the crossing where the
+first circuit missed 100 kHz. The two planted faults (a wrong-rail start-up
+capacitor in ptat, a missing resistor join in the layout script) were caught
+in the same run, by ptat_start and by LVS. The summed run time of the
+simulations in that run is about 5,600 s (drift 1,540 s, the two mismatch
+rows 2,430 s, startup_cal 760 s, trim 580 s), read off the run folders.
+Every whole-circuit run but `supply` uses a 10 ns maximum step, which reads
+the period about 0.15 % short against 5 ns.
+
+Out of CI, with their own records:
+
+- `doc/records.md` (`make mismatch-record`, `make drift-record`): 40 fixed
+  seeds at ss_cold and ff_hot, extracted core. The untrimmed frequency's
+  sigma at code 2, the fast end where offsets weigh most, is 3.22 % at
+  ss_cold and 2.00 % at ff_hot (1.97 and 1.29 % at code 61); the worst
+  cover is 6.62 and 14.81 kHz. One ff_hot sample failed on a 1 ns runt
+  (see `doc/failures.md`, spurious latch flips). Drift with 4 seeds at tt
+  and ss_cold is in the same file.
+- `doc/crossings.md` (`make crossings`): each block's shortest bench at the
+  five crossings of the ranges, and a calibration from a supply ramp at the
+  two passive crossings. No run failed and no figure missed its row.
+- Block offsets (`signoff sim records/runrc_records.toml offset`, 40 seeds,
+  schematic): comp_hi 2.1 and 1.8 mV, comp_lo 2.37 and 2.21 mV,
+  follower_hi 1.6 and 1.5 mV, follower_lo 1.6 and 1.4 mV sigma at ss_cold
+  and ff_hot.
 
 ![Frequency of each period through start-up and calibration](doc/plots/startup.png)
 ![Frequency against trim code](doc/plots/trim.png)
 ![Frozen-code frequency against temperature](doc/plots/drift.png)
+![runrc_core as drawn](doc/plots/runrc_core.png)
 
-The plots are drawn by `tools/plots.tcl` from the same run.
+The first three plots are drawn by `tools/plots.tcl` from the same run, the
+layout picture by `make layout_plot` (`tools/layout_png.tcl`).
 
 Rows and parts still open are in `signoff/pending`, which `make test`
-prints. The real-number model, the logic bench around it, the OpenROAD flow
-of the logic, the drawn timing core and the planted faults are not built
-yet.
+prints: the real-number model and its agreement row, the logic bench around
+it, the OpenROAD flow of the logic, the model's and the logic's planted
+faults, and the drift and supply stretch rows.
 
 ## Getting started
 
 The tools come with the machine: ngspice 45 with d_cosim and Icarus's
-`ivlng.so`, Icarus Verilog 13, Tcl 8.6, Python 3 with NumPy, the sky130A
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
-`signoff run` judges every row of `signoff/runrc.toml`; its last line is the
-verdict, and only SIGNOFF PASS is signed off.
+`ivlng.so`, Icarus Verilog 13, Magic, netgen and KLayout (which signoff runs
+for DRC, LVS and extraction), Tcl 8.6, Python 3 with NumPy, the sky130A PDK
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the
+project needs. `signoff run` judges every row of a configuration; its last
+line is the verdict, and only SIGNOFF PASS is signed off.
+
+Build the calibration logic and the drawn core (`build/layout/runrc_core.gds`
+from `layout/runrc_core.tcl`):
+
+    make
 
 Run the whole circuit from a supply ramp at tt, with the calibration logic
-co-simulated, and print the calibrated code and frequency (about 15 minutes
-of one core):
+co-simulated, and print the calibrated code and frequency (about 5 minutes of
+one core):
 
     make demo
 
@@ -107,27 +136,38 @@ Run the tests (unit tests of the measurement and the logic, then
 
     make test
 
+The runs kept out of CI write their results into `doc/` (CORES sets how many
+simulations run at once):
+
+    make crossings CORES=4        # doc/crossings.md
+    make mismatch-record CORES=8  # doc/records.md, 40 seeds at ss_cold and ff_hot
+    make drift-record CORES=8     # doc/records.md, 4 seeds at tt and ss_cold
+    make layout_plot              # doc/plots/runrc_core.png
+
 ## Tree
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block, and `runrc_analog.spice`, which joins them with the wire loads |
+| `cells/` | one SPICE subcircuit per block, `runrc_core.spice`, which joins the four drawn blocks, and `runrc_analog.spice`, which joins the core and the other blocks with the wire loads between them |
+| `layout/` | `runrc_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | `rtl/` | `runrc_cal.sv`, the calibration logic, and its co-simulation wrapper |
-| `benches/` | ngspice decks and the Tcl command benches, one per row, and the block benches `delay` and `ladder_dc` |
-| `tools/` | `freq.py` (frequency from interpolated crossings), `bench.tcl` (shared by the command benches), `ladder_taps.tcl` (writes `cells/ladder.spice`) |
-| `tests/` | unit tests of `freq.py`, the Icarus testbench of `runrc_cal` and `run.tcl`, which runs both |
-| `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | the design review table and the design failures met |
+| `benches/` | ngspice decks and the Tcl command benches, one per row, and the block benches `delay`, `ladder_dc` and `offset` |
+| `tools/` | `freq.py` (frequency from interpolated crossings), `bench.tcl` (shared by the command benches), `ladder_taps.tcl` (writes `cells/ladder.spice`), `records.tcl` (the out-of-CI runs and their documents), `plots.tcl` and `layout_png.tcl` (the pictures) |
+| `tests/` | unit tests of `freq.py`, the Icarus testbench of `runrc_cal`, `run.tcl`, which runs both, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations `runrc.toml` and `runrc_core.toml`, the locked limits and the open items |
+| `records/` | the configuration of the out-of-CI runs: the five crossing corners, the offset rows and the seeded records |
+| `doc/` | the design review table, the design failures met, the crossing and record results, and the plots |
 
 ## Blocks
 
 | Block | Contents |
 |---|---|
-| ptat | pnp_05v5 Q1 and eight Q2 in a 3x3 centroid, R1 of res_high_po, five-transistor OTA with an lvt NMOS pair, vbn leg, start-up pull-down on vbp |
-| ladder | PMOS unit copy of I, R_b = 3.33 MOhm, R2 string with 64 taps for a constant 1.25 kHz step at typical, binary tree of single lvt switches (nfet on the low taps, pfet on the high ones) |
-| follower_hi, follower_lo | unity followers, lvt NMOS and lvt PMOS input |
-| comp_hi, comp_lo | two-stage nanoamp comparators, lvt NMOS and lvt PMOS input |
-| ramp | steered PMOS charge and NMOS discharge units, dump node held by a diode, 2.1 pF cap_mim_m3_1 in four units |
+| ptat | pnp_05v5 Q1 and eight Q2 in a 3x3 centroid, R1 of res_high_po_0p35, five-transistor OTA with an lvt NMOS pair, unit PMOS of W=4 L=20, vbn leg, start-up pull-down on vbp |
+| ladder | unit copy of I (pfet_01v8_lvt W=4 L=20), R_b = 2.95 MOhm and the R2 string below tap 0 as equal 0.69 um pieces, 63 U-shaped code steps for about 1.43 kHz a code at typical, binary tree of single lvt switches (nfet on the low taps, pfet on the high ones) with a transmission gate where a subtree's taps span both |
+| follower_hi, follower_lo | unity followers with long series mirror loads and a 0.5 pF MIM at the output, lvt NMOS and standard PMOS input |
+| comp_hi | two-stage nanoamp comparator, lvt NMOS pair W=4 L=8, long lvt PMOS loads |
+| comp_lo | two-stage nanoamp comparator, standard PMOS pair W=30 L=1 with its well on the tail, series NMOS loads, a clamp from the mirror to stage1 biased by replicas of the clamp and the gain stage |
+| ramp | steered PMOS charge and NMOS discharge units (W=4 L=20), dump node held by a diode, 2.1 pF cap_mim_m3_1 in four units |
 | latch | NOR SR latch with steering drivers and output buffer |
 | runrc_cal | SAR search: two-flop synchroniser, 16-period wait, one discarded and 8 counted periods per bit, keep at a count of 322 or less, 512-cycle watchdog, sky130_fd_sc_hd ICG, code_in mux when cal_en is low |
 
@@ -135,11 +175,24 @@ The calibration logic holds its search in reset while cal_en and cal_done
 are both low, so a pause of cal_en during the search restarts it from the
 16-period wait. A new search after cal_done needs rst_n.
 
-The timing core will be drawn as one cell, runrc_core, holding ladder, ramp,
-comp_hi and comp_lo, so that the ladder's unit and the ramp's charge and
-reference units form one common-centroid group and the wiring between them
-is checked by LVS and extracted. Until then every row runs on the schematic.
+## Drawn core
+
+runrc_core holds ladder, ramp, comp_hi and comp_lo and is drawn by
+`layout/runrc_core.tcl`, which reads every device's size and terminals from
+the cell files. The ladder unit and the ramp's charge, reference and hold
+units form one common-centroid row with dummies, the ramp's NMOS mirror and
+each comparator pair and load are common-centroid with dummies, R_b and the
+R2 string are one row of 0.69 um strips with a dummy strip at each end and
+every tap at the bottom ends where the gate tree sits, and the four MIM
+units sit in a 2 by 2 array over R_b. `signoff/runrc_core.toml` holds its
+DRC, LVS and the row core_start; in `signoff/runrc.toml` the core is a leaf
+with its layout key, so every row simulates its extraction.
+
+The core misses its 0.02 mm2 area goal at 0.054 mm2, mostly the resistor
+array. comp_lo's wide pair leaves its tail, mirror and stage1 with 33 to
+51 fF of wiring, and Magic counts the MIM's own top metal as about 96 fF of
+wiring on vc, so the trim law is fitted to the extracted circuit.
 
 `ptat_ac` and `follower_ac` break their loops inside the cell files, on the
 subcircuits `ptat_loop`, `follower_hi_ota` and `follower_lo_ota`, so those
-two benches will keep simulating the schematic once the blocks are drawn.
+two benches simulate the schematic.

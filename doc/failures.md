@@ -248,6 +248,21 @@ extracted runrc_core, as each note says.
   and a slot of 3.3 law periods held fewer than two whole periods at the
   top codes (trim at tt, freq.py: "fewer than 2 whole periods"). Slots are
   3.6 law periods.
+- **Untrimmed spread above its 3 % budget** (open). The frequency's sigma
+  at code 2, ss_cold, where the threshold swing is smallest, over three
+  recorded attempts: 10.4 % with the first circuit (36 samples, schematic);
+  2.9 % over 20 samples on the schematic after the comparators, followers
+  and current units were sized for offset and matching (mismatch, CI's 20
+  seeds); 3.22 % over 40 samples on the extracted core (make
+  mismatch-record), because the extracted comparators' longer crossing
+  delays made the law take R2 at code 2 down from 1.18 to 0.93 MOhm, which
+  shrinks the swing that the offsets act on. The rows mismatch_cover (worst
+  6.6 kHz) and mismatch_cover_lowrc (worst 16.0 kHz) are met.
+- **A 1 ns runt in one ff_hot mismatch sample.** Sample 18 of make
+  mismatch-record at ff_hot jumped clk_out from 0 to 1.84 V and back within
+  two steps at 58.9 us, with no point in between, the same wrong-solution
+  flip as the note above on spurious latch flips. freq.py fails the sample,
+  and the record lists it as a failure.
 - **Bridge port count.** An adc_bridge with eight inputs and seven outputs
   crashed ngspice in its digital library rather than reporting an error.
   Every bridge in the decks lists equal ports.

@@ -14,10 +14,6 @@ wire loads of `cells/runrc_analog.spice` between them.
 - mismatch at ff_hot, sample 18 failed: mismatch.tcl: measurement failed: freq.py: error: runt on the clock at 58.914 us, 1.0 ns wide
 - mismatch at ff_hot: values.csv holds no record_spread_code2
 - mismatch at ff_hot: values.csv holds no record_spread_code61
-- `make drift-record`: signoff sim ended with exit 1, see build/records/drift/run.log
-- drift at ss_cold, sample nominal failed: drift.tcl: measurement failed: freq.py: error: 7 whole periods between 240.0 us and 330.0 us, 8 needed
-- drift at ss_cold, sample 3 failed: drift.tcl: measurement failed: freq.py: error: 7 whole periods between 370.0 us and 460.0 us, 8 needed
-- drift at ss_cold, sample 4 failed: drift.tcl: measurement failed: freq.py: error: 7 whole periods between 240.0 us and 330.0 us, 8 needed
 
 ## Mismatch at codes 2 and 61
 
@@ -43,23 +39,23 @@ where a failed sample left signoff's statistic out. The sample with the least co
 
 Each sample finds its code nearest 100 kHz at 27 C and 1.8 V, freezes it, and steps the supply from 1.5 to 1.98 V at 0, 27 and 70 C.
 The drift row allows at most 4.0 % and its stretch goal at most 1.5 %.
-The run was `signoff sim records/runrc_records.toml drift --corner tt,ss_cold -j 4 --out build/records/drift/run`, from commit 33132e8 with uncommitted changes to doc/crossings.md, doc/failures.md, signoff/pending (2026-12-23 13:06 UTC),
-and took 1713 s of wall time on 4 cores.
+The run was `signoff sim records/runrc_records.toml drift --corner tt,ss_cold -j 6 --out build/records/drift/run`, from commit fee1ead on a clean tree (2026-12-23 14:29 UTC),
+and took 1110 s of wall time on 6 cores.
 
 | Corner | Sample | Frozen code | Drift |
 |---|---|---|---|
-| tt | nominal | 36 | 1.21 % |
-| tt | 1 | 37 | 0.99 % |
-| tt | 2 | 35 | 1.18 % |
-| tt | 3 | 35 | 1.37 % |
-| tt | 4 | 35 | 1.37 % |
-| ss_cold | nominal | failed | |
-| ss_cold | 1 | 19 | 1.47 % |
-| ss_cold | 2 | 18 | 1.86 % |
-| ss_cold | 3 | failed | |
-| ss_cold | 4 | failed | |
+| tt | nominal | 36 | 1.23 % |
+| tt | 1 | 37 | 0.98 % |
+| tt | 2 | 35 | 1.23 % |
+| tt | 3 | 35 | 1.35 % |
+| tt | 4 | 35 | 1.36 % |
+| ss_cold | nominal | 18 | 1.83 % |
+| ss_cold | 1 | 19 | 1.44 % |
+| ss_cold | 2 | 18 | 1.87 % |
+| ss_cold | 3 | 17 | 1.77 % |
+| ss_cold | 4 | 17 | 1.77 % |
 
-- tt, over the samples: mean 1.23 %, sigma 0.18 %, worst 1.37 % (sample 3).
-- ss_cold, over the samples: mean 1.66 %, sigma 0.27 %, worst 1.86 % (sample 2).
+- tt, over the samples: mean 1.23 %, sigma 0.18 %, worst 1.36 % (sample 4).
+- ss_cold, over the samples: mean 1.71 %, sigma 0.19 %, worst 1.87 % (sample 2).
 
-The stretch goal of the drift row is not met at ss_cold sample 2 (1.86 %). It gates nothing.
+The stretch goal of the drift row is not met at ss_cold nominal (1.83 %), ss_cold sample 2 (1.87 %), ss_cold sample 3 (1.77 %), ss_cold sample 4 (1.77 %). It gates nothing.
