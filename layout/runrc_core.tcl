@@ -780,11 +780,9 @@ foreach strip $strips {
 set height [expr {-[lindex [cluster_channels 0.0] 2]}]
 lassign [cluster_channels [expr {$clear + $height}]] y_p y_n
 set hi_end [row above_c middle_c $cluster_x $y_p $hi_p bottom]
-puts "hi p ends at $hi_end"
 set lo_x [expr {$hi_end + 2.0}]
 set end_p [row above_c middle_c $lo_x $y_p $lo_p bottom]
 set hi_end [row middle_c below_c $cluster_x $y_n $hi_n top]
-puts "hi n ends at $hi_end"
 set end_n [row middle_c below_c [expr {max($lo_x, $hi_end + 1.0)}] $y_n $lo_n top]
 set end [expr {max($end_p, $end_n)}]
 puts "cluster ends at $end um"

@@ -112,9 +112,21 @@ proc bench::schedule {codes periods_per_code settle expected} {
     return [list $steps $slots $time]
 }
 
-# Frequency law of the ladder at typical, in Hz.
+# Frequency law of the ladder at typical, in Hz, as tools/ladder_taps.tcl
+# sets it.
 proc bench::law {code} {
-    return [expr {151.9e3 - 1.432e3 * $code}]
+    variable root
+    variable law
+    if {![info exists law]} {
+        set text [read_file [file join $root tools ladder_taps.tcl]]
+        foreach name {f_top_hz f_step_hz} {
+            if {![regexp -line "^set $name (\\S+)\$" $text -> value]} {
+                error "tools/ladder_taps.tcl sets no $name"
+            }
+            dict set law $name $value
+        }
+    }
+    return [expr {[dict get $law f_top_hz] - [dict get $law f_step_hz] * $code}]
 }
 
 # RUNNING
