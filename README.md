@@ -36,8 +36,10 @@ extraction by signoff) with ptat, the followers and the latch as schematics
 and the estimated wire loads of `cells/runrc_analog.spice` between the
 blocks, unless its row says schematic. The figures come from `.ci/run` on a
 clean clone of commit fee1ead (8 cores, 849 s of wall time, SIGNOFF OPEN for
-`signoff/runrc.toml` and SIGNOFF PASS for `signoff/runrc_core.toml`). The
-first table is at tt (1.8 V, 27 C).
+`signoff/runrc.toml` and SIGNOFF PASS for `signoff/runrc_core.toml`). A
+later clean-clone run of bef370f, whose change since reads the trim law from
+one place, gave the same figures in 1268 s. The first table is at tt (1.8 V,
+27 C).
 
 | Figure | Value | Bench, corner | Netlist |
 |---|---|---|---|
