@@ -4,9 +4,9 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 RTL := rtl/runrc_cal.sv
 
-.PHONY: all rtl ladder layout layout_plot test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record records-doc
+.PHONY: all rtl model ladder layout layout_plot test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc
 
-all: rtl layout
+all: rtl model layout
 
 # LOGIC
 rtl: build/rtl/runrc_cal.vvp build/rtl/runrc_cal_tb.vvp
@@ -18,6 +18,17 @@ build/rtl/runrc_cal.vvp: rtl/runrc_cal_cosim.sv $(RTL)
 build/rtl/runrc_cal_tb.vvp: tests/rtl/runrc_cal_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s runrc_cal_tb -o $@ $^ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+# MODEL
+model: build/model/runrc_osc_run.vvp build/model/runrc_osc_tb.vvp
+
+build/model/runrc_osc_run.vvp: benches/model_run.sv model/runrc_osc.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s runrc_osc_run -o $@ $^
+
+build/model/runrc_osc_tb.vvp: tests/model/runrc_osc_tb.sv model/runrc_osc.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s runrc_osc_tb -o $@ $^
 
 # GENERATED LADDER
 ladder:
@@ -48,12 +59,12 @@ layout_plot: build/layout/runrc_core.gds
 # TESTS
 test: unit signoff pending
 
-unit: rtl build/ladder.spice
+unit: rtl model build/ladder.spice
 	diff -q build/ladder.spice cells/ladder.spice || { echo "cells/ladder.spice is not what tools/ladder_taps.tcl writes"; exit 1; }
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/ except the included limits.
-signoff: rtl layout
+signoff: rtl model layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "--- signoff run $$config"; signoff run $$config; done
 
@@ -110,6 +121,20 @@ drift-record: rtl layout
 	tclsh tools/records.tcl stamp build/records/drift
 	tclsh tools/records.tcl run build/records/drift/run $(RECORDS) drift tt,ss_cold $(CORES) "$(SAMPLES)"
 	$(MAKE) --no-print-directory records-doc
+
+# Parameter files of the model at the three corners, committed.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-params: rtl model layout
+	rm -rf build/records/model
+	mkdir -p model/params
+	$(MAKE) --no-print-directory -j$(CORES) $(addprefix build/records/model/,$(addsuffix .done,$(MODEL_CORNERS)))
+
+build/records/model/%.done:
+	@mkdir -p $(@D)
+	signoff sim $(RECORDS) model_params --corner $* -j 1 --out build/records/model/$* > build/records/model/$*.log 2>&1 || { tail -3 build/records/model/$*.log; exit 1; }
+	@grep -q "err_pct" build/records/model/$*.log || { tail -3 build/records/model/$*.log; exit 1; }
+	touch $@
 
 records-doc:
 	tclsh tools/records.tcl records doc/records.md build/records/mismatch/run build/records/drift/run

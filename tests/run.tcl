@@ -61,6 +61,22 @@ if {![regexp {failures = \d+} $output]} {
     error "the logic testbench did not finish"
 }
 
+# REAL-NUMBER MODEL
+# Known answers on an ideal core, then parameter files that must be refused.
+set sim [file join $root build model runrc_osc_tb.vvp]
+if {![file exists $sim]} {error "$sim is missing: run make first"}
+lassign [run_suite model [list vvp -n $sim +params=[file join $root tests cases model_ideal.txt]] \
+    {^(PASS|FAIL) (\S+)$}] status output
+if {![regexp {failures = \d+} $output]} {
+    puts $output
+    error "the model testbench did not finish"
+}
+foreach case {missing garbled absent} {
+    set refused [catch {exec vvp -n $sim +params=[file join $root tests cases model_$case.txt] 2>@1} output]
+    set named [regexp {FATAL: .*runrc_osc: (cannot open|unparsed line|.*holds 16 of 17)} $output]
+    dict set results model:refuses_$case [expr {$refused && $named ? "PASS" : "FAIL"}]
+}
+
 # VERDICT
 # A failing case passes the run only when signoff/pending lists it as
 # tests:SUITE:CASE with its reason. A listed case that passes fails the run,

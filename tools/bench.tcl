@@ -67,6 +67,14 @@ proc bench::circuit {code_steps {supply "0 0 20u {vdd}"}} {
     append text "Vss vss 0 0\n"
     append text "Xdut vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk_out runrc_analog\n"
     append text "Xosc_load clk_out vss vss vdd vdd osc_in sky130_fd_sc_hd__buf_1\n"
+    append text [trim_inputs $code_steps]
+    return $text
+}
+
+# The six trim inputs, each driven through one of the logic's output buffers.
+# code_steps is a list of {time code} pairs, edge the rise and fall time.
+proc bench::trim_inputs {code_steps {edge 5e-9}} {
+    set text ""
     for {set bit 0} {$bit < 6} {incr bit} {
         if {[llength $code_steps] == 1} {
             # Fixed code: the buffer input is tied to a rail, so that it
@@ -82,7 +90,7 @@ proc bench::circuit {code_steps {supply "0 0 20u {vdd}"}} {
                 if {$level < 0} {
                     lappend points 0 "{$new*vdd}"
                 } elseif {$new != $level} {
-                    lappend points [format %.9e $time] "{$level*vdd}" [format %.9e [expr {$time + 5e-9}]] "{$new*vdd}"
+                    lappend points [format %.9e $time] "{$level*vdd}" [format %.9e [expr {$time + $edge}]] "{$new*vdd}"
                 }
                 set level $new
             }
