@@ -132,3 +132,21 @@ foreach line [split $output \n] {
 }
 plot [file join $out startup.png] "Start-up and calibration from a 20 us supply ramp, tt (extracted core)" \
     "time (us)" "frequency of each period (kHz)" [list [list "" $points]]
+
+set code2 {}
+set code61 {}
+set target {}
+set samples [lsort -dictionary [glob -nocomplain -type d [file join $runs mismatch ss_cold_sample_*]]]
+if {[llength $samples] == 0} {fail "no mismatch samples at ss_cold under $runs"}
+foreach folder $samples {
+    if {![regexp {_sample_(\d+)$} $folder -> sample]} {fail "unparsed sample folder $folder"}
+    set found [figures [file join $folder command.log]]
+    foreach name {f_low_code_khz f_high_code_khz} {
+        if {![dict exists $found $name]} {fail "mismatch sample $sample has no $name"}
+    }
+    lappend code2 $sample [dict get $found f_low_code_khz]
+    lappend code61 $sample [dict get $found f_high_code_khz]
+    lappend target $sample 100.0
+}
+plot [file join $out mismatch.png] "Untrimmed frequency over the mismatch seeds, ss_cold (extracted core)" \
+    "seed" "frequency (kHz)" [list [list "code 2" $code2] [list "100 kHz" $target] [list "code 61" $code61]]

@@ -266,3 +266,24 @@ extracted runrc_core, as each note says.
 - **Bridge port count.** An adc_bridge with eight inputs and seven outputs
   crashed ngspice in its digital library rather than reporting an error.
   Every bridge in the decks lists equal ports.
+
+## Model
+
+Figures here come from `signoff sim signoff/runrc.toml model` on the
+extracted core at the corner each note names.
+
+- **Swing table stopped on a timestep too small.** The first swing run held
+  the ramp still and stepped the code in a transient, one code every 12 to
+  20 us. With nothing else moving, ngspice stopped at a trim edge on a
+  timestep too small in a ladder resistor or the PTAT start node (at tt,
+  after 1 to 13 codes, with 5 ns or 50 ns edges and with trtol=1 or 7).
+  The swing of every code now comes from a DC sweep of a bench voltage that
+  is decoded into the six trim bits, so each code starts from the operating
+  point of the one before. The 64 codes take about 40 s of one core.
+- **Model fast by 0.95 % at ss_cold.** With the settled swing of the ladder
+  and followers, the model read 84.34 kHz at code 32 against 83.55 kHz on
+  the transistors (0.49 % at tt, 0.34 % at ff_hot). While the ramp runs,
+  both comparator inputs kick the follower outputs, and the swing that the
+  comparators see at their crossings is 1.2 to 1.6 mV wider than the
+  settled one. The kick is now taken from the ramp run at code 32 and added
+  to the swing of every code, which brought ss_cold to 0.38 %.
