@@ -77,6 +77,22 @@ foreach case {missing garbled absent} {
     dict set results model:refuses_$case [expr {$refused && $named ? "PASS" : "FAIL"}]
 }
 
+# IDEAL CORE
+# An ideal ramp with fixed crossing delays in ngspice, against the model's
+# formula for the same parameters. A model with one delay per half, or with
+# 2 (t_hi + t_lo) for unequal currents, lies 9 % or 0.6 % away.
+if {[catch {exec ngspice -b [file join $root tests cases ideal_core.sp] 2>@1} output]} {
+    puts $output
+    error "ngspice failed on the ideal core"
+}
+foreach {name expected} {high_us 6.43 period_us 11.574} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+        puts $output
+        error "the ideal core printed no $name"
+    }
+    dict set results ideal:$name [expr {abs($value / $expected - 1.0) < 0.0015 ? "PASS" : "FAIL"}]
+}
+
 # VERDICT
 # A failing case passes the run only when signoff/pending lists it as
 # tests:SUITE:CASE with its reason. A listed case that passes fails the run,
