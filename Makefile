@@ -4,9 +4,9 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 RTL := rtl/runrc_cal.sv
 
-.PHONY: all rtl ladder layout layout_plot test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record records-doc
+.PHONY: all rtl ladder layout layout_plot flow test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record records-doc
 
-all: rtl layout
+all: rtl layout flow
 
 # LOGIC
 rtl: build/rtl/runrc_cal.vvp build/rtl/runrc_cal_tb.vvp
@@ -18,6 +18,15 @@ build/rtl/runrc_cal.vvp: rtl/runrc_cal_cosim.sv $(RTL)
 build/rtl/runrc_cal_tb.vvp: tests/rtl/runrc_cal_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s runrc_cal_tb -o $@ $^ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+# LOGIC FLOW
+# The stock ORFS flow of runrc_cal into build/flow/ (flow/flow.tcl).
+FLOW_RESULTS := build/flow/results/sky130hd/runrc_cal/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: flow/flow.tcl flow/config.mk flow/runrc_cal.sdc flow/post_cts.tcl $(RTL)
+	PDK_ROOT=$(PDK_ROOT) tclsh flow/flow.tcl
 
 # GENERATED LADDER
 ladder:
@@ -53,7 +62,7 @@ unit: rtl build/ladder.spice
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/ except the included limits.
-signoff: rtl layout
+signoff: rtl layout flow
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "--- signoff run $$config"; signoff run $$config; done
 
