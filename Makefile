@@ -20,13 +20,20 @@ build/rtl/runrc_cal_tb.vvp: tests/rtl/runrc_cal_tb.sv $(RTL)
 	$(IVERILOG) -s runrc_cal_tb -o $@ $^ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 # LOGIC FLOW
-# The stock ORFS flow of runrc_cal into build/flow/ (flow/flow.tcl).
+# The stock ORFS flow of runrc_cal into build/flow/ (flow/flow.tcl), and its
+# final netlist as the kit's cells for the supply bench.
 FLOW_RESULTS := build/flow/results/sky130hd/runrc_cal/base
+LOGIC_PORTS := clk_ref rst_n osc cal_en $(foreach bit,0 1 2 3 4 5,code_in$(bit)) \
+    $(foreach bit,0 1 2 3 4 5,trim$(bit)) cal_done vdd vss
 
-flow: $(FLOW_RESULTS)/6_final.odb
+flow: $(FLOW_RESULTS)/6_final.odb build/flow/runrc_cal.spice
 
 $(FLOW_RESULTS)/6_final.odb: flow/flow.tcl flow/config.mk flow/runrc_cal.sdc flow/post_cts.tcl $(RTL)
 	PDK_ROOT=$(PDK_ROOT) tclsh flow/flow.tcl
+
+build/flow/runrc_cal.spice: $(FLOW_RESULTS)/6_final.odb tools/netlist_spice.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh tools/netlist_spice.tcl $(FLOW_RESULTS)/6_final.v "$(LOGIC_PORTS)" > $@.part
+	mv $@.part $@
 
 # GENERATED LADDER
 ladder:
