@@ -64,6 +64,7 @@ proc kit_directions {path} {
 proc tokenize {text} {
     set text [regsub -all {//[^\n]*} $text ""]
     set text [regsub -all {/\*.*?\*/} $text ""]
+    set text [regsub -all {\(\*.*?\*\)} $text ""]
     set found {}
     set pattern {\s*(\\\S+|[A-Za-z_][\w$]*|\d+'[bB][01]|\d+|[][(){},;.:=]|\S)}
     foreach {- token} [regexp -all -inline $pattern $text] {
