@@ -1,5 +1,6 @@
 runrc supply current, running, logic idle
 .include $ROOT/cells/runrc_analog.spice
+.include $ROOT/build/flow/runrc_cal.spice
 
 * SUPPLY
 Vsupply supply vss pwl(0 0 20u {vdd})
@@ -7,19 +8,20 @@ Rsupply supply vdd 2
 Cdecouple vdd vss 20p
 Vss vss 0 0
 
-* TRIM
-* The logic is idle with its clock gated, so only its output buffers are
-* simulated, holding the typical code 36 as cal_en low and code_in would.
+* LOGIC
+* runrc_cal as make flow routed it, on the kit's cells, drives the trim
+* inputs. The reference clock is stopped once calibration is over, so clk_ref
+* is held low here and no register or clock buffer switches; the registers
+* keep whatever state the supply ramp leaves them in. rst_n is high and
+* cal_en low, so the output mux passes code_in, the typical code 36 (100100).
+* osc follows clk_out through the load buffer, as in the circuit.
 Rhigh vdd code_high 10k
 Rlow code_low vss 10k
 Chigh code_high vss 5f
 Clow code_low vss 5f
-Xbuf_trim5 code_high vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_1
-Xbuf_trim4 code_low vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
-Xbuf_trim3 code_low vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
-Xbuf_trim2 code_high vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
-Xbuf_trim1 code_low vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
-Xbuf_trim0 code_low vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
+Xlogic code_low code_high osc_in code_low
++ code_low code_low code_high code_low code_low code_high
++ trim0 trim1 trim2 trim3 trim4 trim5 cal_done vdd vss runrc_cal
 
 * OSCILLATOR
 Xdut vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk_out runrc_analog
