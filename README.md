@@ -110,20 +110,23 @@ layout picture by `make layout_plot` (`tools/layout_png.tcl`).
 
 Rows and parts still open are in `signoff/pending`, which `make test`
 prints: the real-number model and its agreement row, the logic bench around
-it, the OpenROAD flow of the logic, the model's and the logic's planted
-faults, and the drift and supply stretch rows.
+it, the model's and the logic's planted faults, and the drift and supply
+stretch rows.
 
 ## Getting started
 
 The tools come with the machine: ngspice 45 with d_cosim and Icarus's
 `ivlng.so`, Icarus Verilog 13, Magic, netgen and KLayout (which signoff runs
-for DRC, LVS and extraction), Tcl 8.6, Python 3 with NumPy, the sky130A PDK
-under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the
+for DRC, LVS and extraction), Yosys, OpenROAD and OpenROAD-flow-scripts under
+`$FLOW_HOME`, Tcl 8.6, Python 3 with NumPy, the sky130A PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command, which the
 project needs. `signoff run` judges every row of a configuration; its last
 line is the verdict, and only SIGNOFF PASS is signed off.
 
-Build the calibration logic and the drawn core (`build/layout/runrc_core.gds`
-from `layout/runrc_core.tcl`):
+Build the calibration logic, the drawn core (`build/layout/runrc_core.gds`
+from `layout/runrc_core.tcl`) and the routed logic (`build/flow/` from
+`flow/flow.tcl`, the stock OpenROAD flow on sky130hd, with its final netlist
+as the kit's cells in `build/flow/runrc_cal.spice`; about 2 minutes):
 
     make
 
@@ -153,8 +156,9 @@ simulations run at once):
 | `cells/` | one SPICE subcircuit per block, `runrc_core.spice`, which joins the four drawn blocks, and `runrc_analog.spice`, which joins the core and the other blocks with the wire loads between them |
 | `layout/` | `runrc_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | `rtl/` | `runrc_cal.sv`, the calibration logic, and its co-simulation wrapper |
+| `flow/` | the logic's OpenROAD flow: `flow.tcl`, which runs the stock ORFS flow, its `config.mk`, the SDC and the hook after the clock tree |
 | `benches/` | ngspice decks and the Tcl command benches, one per row, and the block benches `delay`, `ladder_dc` and `offset` |
-| `tools/` | `freq.py` (frequency from interpolated crossings), `bench.tcl` (shared by the command benches), `ladder_taps.tcl` (writes `cells/ladder.spice`), `records.tcl` (the out-of-CI runs and their documents), `plots.tcl` and `layout_png.tcl` (the pictures) |
+| `tools/` | `freq.py` (frequency from interpolated crossings), `bench.tcl` (shared by the command benches), `ladder_taps.tcl` (writes `cells/ladder.spice`), `netlist_spice.tcl` (the flow's netlist as a SPICE subcircuit of the kit's cells), `records.tcl` (the out-of-CI runs and their documents), `plots.tcl` and `layout_png.tcl` (the pictures) |
 | `tests/` | unit tests of `freq.py`, the Icarus testbench of `runrc_cal`, `run.tcl`, which runs both, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations `runrc.toml` and `runrc_core.toml`, the locked limits and the open items |
 | `records/` | the configuration of the out-of-CI runs: the five crossing corners, the offset rows and the seeded records |
