@@ -28,7 +28,7 @@ LOGIC_PORTS := clk_ref rst_n osc cal_en $(foreach bit,0 1 2 3 4 5,code_in$(bit))
 
 flow: $(FLOW_RESULTS)/6_final.odb build/flow/runrc_cal.spice
 
-$(FLOW_RESULTS)/6_final.odb: flow/flow.tcl flow/config.mk flow/runrc_cal.sdc flow/post_cts.tcl $(RTL)
+$(FLOW_RESULTS)/6_final.odb: $(wildcard flow/*) $(RTL)
 	PDK_ROOT=$(PDK_ROOT) tclsh flow/flow.tcl
 
 build/flow/runrc_cal.spice: $(FLOW_RESULTS)/6_final.odb tools/netlist_spice.tcl

@@ -20,6 +20,8 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Hold is repaired to 0.1 ns, a margin over the bench, which times each corner
+# in a session of its own.
 export HOLD_SLACK_MARGIN = 0.1
 
 # The repair after the tree runs in flow/post_cts.tcl, with the SDC read
@@ -28,8 +30,14 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(RUNRC_FLOW)/post_cts.tcl
 export RUNRC_SDC = $(SDC_FILE)
 
+# A free site on either side of the tie cell at each legalisation.
+export PRE_DETAIL_PLACE_TCL = $(RUNRC_FLOW)/conb_padding.tcl
+export PRE_CTS_TCL = $(RUNRC_FLOW)/conb_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(RUNRC_FLOW)/conb_padding.tcl
+
 # FLOORPLAN
-# About a hundred cells: a die of some 60 um a side.
+# Some 280 cells once the tree, the port buffers and the hold repair are in,
+# at 40 % of the core: a die of about 85 um a side.
 export CORE_UTILIZATION = 40
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.6
