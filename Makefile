@@ -4,9 +4,9 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 RTL := rtl/runrc_cal.sv
 
-.PHONY: all rtl model ladder layout layout_plot test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc
+.PHONY: all rtl model ladder layout layout_plot flow test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc
 
-all: rtl model layout
+all: rtl model layout flow
 
 # LOGIC
 rtl: build/rtl/runrc_cal.vvp build/rtl/runrc_cal_tb.vvp
@@ -29,6 +29,22 @@ build/model/runrc_osc_run.vvp: benches/model_run.sv model/runrc_osc.sv
 build/model/runrc_osc_tb.vvp: tests/model/runrc_osc_tb.sv model/runrc_osc.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s runrc_osc_tb -o $@ $^
+
+# LOGIC FLOW
+# The stock ORFS flow of runrc_cal into build/flow/ (flow/flow.tcl), and its
+# final netlist as the kit's cells for the supply bench.
+FLOW_RESULTS := build/flow/results/sky130hd/runrc_cal/base
+LOGIC_PORTS := clk_ref rst_n osc cal_en $(foreach bit,0 1 2 3 4 5,code_in$(bit)) \
+    $(foreach bit,0 1 2 3 4 5,trim$(bit)) cal_done vdd vss
+
+flow: $(FLOW_RESULTS)/6_final.odb build/flow/runrc_cal.spice
+
+$(FLOW_RESULTS)/6_final.odb: $(wildcard flow/*) $(RTL)
+	PDK_ROOT=$(PDK_ROOT) tclsh flow/flow.tcl
+
+build/flow/runrc_cal.spice: $(FLOW_RESULTS)/6_final.odb tools/netlist_spice.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh tools/netlist_spice.tcl $(FLOW_RESULTS)/6_final.v "$(LOGIC_PORTS)" > $@.part
+	mv $@.part $@
 
 # GENERATED LADDER
 ladder:
@@ -64,7 +80,7 @@ unit: rtl model build/ladder.spice
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/ except the included limits.
-signoff: rtl model layout
+signoff: rtl model layout flow
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "--- signoff run $$config"; signoff run $$config; done
 
