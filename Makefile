@@ -9,7 +9,7 @@ RTL := rtl/runrc_cal.sv
 all: rtl layout
 
 # LOGIC
-rtl: build/rtl/runrc_cal.vvp build/rtl/runrc_cal_tb.vvp
+rtl: build/rtl/runrc_cal.vvp build/rtl/runrc_cal_tb.vvp build/rtl/runrc_logic_tb.vvp
 
 build/rtl/runrc_cal.vvp: rtl/runrc_cal_cosim.sv $(RTL)
 	@mkdir -p $(@D)
@@ -18,6 +18,10 @@ build/rtl/runrc_cal.vvp: rtl/runrc_cal_cosim.sv $(RTL)
 build/rtl/runrc_cal_tb.vvp: tests/rtl/runrc_cal_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s runrc_cal_tb -o $@ $^ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+build/rtl/runrc_logic_tb.vvp: tests/rtl/runrc_logic_tb.sv model/runrc_osc.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s runrc_logic_tb -o $@ $^ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 # GENERATED LADDER
 ladder:
