@@ -155,7 +155,7 @@ simulations run at once):
 | `rtl/` | `runrc_cal.sv`, the calibration logic, and its co-simulation wrapper |
 | `benches/` | ngspice decks and the Tcl command benches, one per row, and the block benches `delay`, `ladder_dc` and `offset` |
 | `tools/` | `freq.py` (frequency from interpolated crossings), `bench.tcl` (shared by the command benches), `ladder_taps.tcl` (writes `cells/ladder.spice`), `records.tcl` (the out-of-CI runs and their documents), `plots.tcl` and `layout_png.tcl` (the pictures) |
-| `tests/` | unit tests of `freq.py`, the Icarus testbench of `runrc_cal`, `run.tcl`, which runs both, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests of `freq.py`, the directed Icarus testbench of `runrc_cal`, `run.tcl`, which runs both, the testbench of `runrc_cal` around the real-number model, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations `runrc.toml` and `runrc_core.toml`, the locked limits and the open items |
 | `records/` | the configuration of the out-of-CI runs: the five crossing corners, the offset rows and the seeded records |
 | `doc/` | the design review table, the design failures met, the crossing and record results, and the plots |
@@ -176,6 +176,18 @@ simulations run at once):
 The calibration logic holds its search in reset while cal_en and cal_done
 are both low, so a pause of cal_en during the search restarts it from the
 16-period wait. A new search after cal_done needs rst_n.
+
+The logic bench (`logic`) runs runrc_cal around the real-number model with
+the parameter files of tt, ss_cold and ff_hot in `model/params/`, each at
+its corner's supply and temperature. It checks the calibrated code against
+the error that cal_typical and cal_corners allow and against the SAR rule,
+a dead oscillator held low or high, code_in with cal_en low, pauses of
+cal_en at five points of the search and rst_n during a search, and prints
+the drift of the code found at 27 C and 1.8 V over the supply and
+temperature range. Six more copies of the logic start from power-up with
+every flop unknown, with cal_en high or low and osc running or held, and
+x_after_reset counts the outputs that are not 0 or 1 at the release of
+rst_n and at every reference edge after it. A bench run takes about 5 s.
 
 ## Drawn core
 
