@@ -109,9 +109,8 @@ The first three plots are drawn by `tools/plots.tcl` from the same run, the
 layout picture by `make layout_plot` (`tools/layout_png.tcl`).
 
 Rows and parts still open are in `signoff/pending`, which `make test`
-prints: the real-number model and its agreement row, the logic bench around
-it, the OpenROAD flow of the logic, the model's and the logic's planted
-faults, and the drift and supply stretch rows.
+prints: the OpenROAD flow of the logic, the drift and supply stretch rows,
+and the budget of the untrimmed spread.
 
 ## Getting started
 
