@@ -29,13 +29,16 @@ Xosc_load clk_out vss vss vdd vdd osc_in sky130_fd_sc_hd__buf_1
 
 .control
 save vdd clk_out i(Vsupply)
-tran 50n 350u 0 50n
+
+* Four whole periods after the eighth, because the logic's 3,400 idle
+* transistors make each step of this run about twenty times as costly.
+tran 50n 180u 0 50n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran t_first when v(clk_out)=$&half rise=12
-meas tran t_last when v(clk_out)=$&half rise=22
+meas tran t_first when v(clk_out)=$&half rise=8
+meas tran t_last when v(clk_out)=$&half rise=12
 meas tran i_mean avg i(Vsupply) from=t_first to=t_last
 let idd_ua = -i_mean * 1e6
-let f_khz = 10 / (t_last - t_first) / 1e3
+let f_khz = 4 / (t_last - t_first) / 1e3
 echo "idd_ua = $&idd_ua"
 echo "f_khz = $&f_khz"
 .endc

@@ -88,6 +88,7 @@ module runrc_osc #(
     bit [16:0]  seen;
     bit [63:0]  dv_seen;
 
+    corner = "";
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "runrc_osc: cannot open %s", path);
     seen    = '0;
