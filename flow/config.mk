@@ -1,4 +1,3 @@
-# ORFS configuration of runrc_cal on sky130hd, read by flow/flow.tcl.
 RUNRC_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME = runrc_cal

@@ -1,6 +1,3 @@
-# Runs runrc_cal through the stock ORFS flow on sky130hd, configured by
-# flow/config.mk, into build/flow/. Writes build/flow/flow.log and the wall
-# and CPU time in build/flow/flow_time.txt.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build flow]
 set log [file join $work flow.log]

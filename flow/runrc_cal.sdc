@@ -1,4 +1,3 @@
-# Constraints of runrc_cal, for the stock OpenROAD flow and for benches/flow.tcl.
 current_design runrc_cal
 
 # CLOCK
