@@ -3,8 +3,10 @@ PDK_ROOT ?= /opt/pdk
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 RTL := rtl/runrc_cal.sv
+MODEL_RECORDS_TB := build/records/model_records_tb.vvp
 
-.PHONY: all rtl model ladder layout layout_plot test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc
+.PHONY: all rtl model ladder layout layout_plot test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc \
+    model-records model-temperature-record model-drift-record model-mismatch-record
 
 all: rtl model layout
 
@@ -59,7 +61,7 @@ layout_plot: build/layout/runrc_core.gds
 # TESTS
 test: unit signoff pending
 
-unit: rtl model build/ladder.spice
+unit: rtl model $(MODEL_RECORDS_TB) build/ladder.spice
 	diff -q build/ladder.spice cells/ladder.spice || { echo "cells/ladder.spice is not what tools/ladder_taps.tcl writes"; exit 1; }
 	tclsh tests/run.tcl
 
@@ -138,6 +140,27 @@ build/records/model/%.done:
 
 records-doc:
 	tclsh tools/records.tcl records doc/records.md build/records/mismatch/run build/records/drift/run
+
+# MODEL RECORDS
+# The model under runrc_cal in Icarus on the parameter files in model/params/,
+# one corner after another on one core. tools/model_records.tcl writes every
+# record that has run into doc/model_records.md and fails when a record just
+# run crashed, lacked a parameter file or printed a line it cannot parse.
+MODEL_RECORDS := build/records/model_records
+MODEL_RECORD_NAMES := temperature drift mismatch
+
+$(MODEL_RECORDS_TB): records/model_records_tb.sv model/runrc_osc.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s runrc_model_records_tb -o $@ $^ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+model-temperature-record model-drift-record model-mismatch-record: model-%-record: $(MODEL_RECORDS_TB)
+	tclsh tools/model_records.tcl run $* $(MODEL_RECORDS)/$* model/params
+	tclsh tools/model_records.tcl doc doc/model_records.md $(MODEL_RECORDS) $*
+
+model-records: $(MODEL_RECORDS_TB)
+	@set -e; for record in $(MODEL_RECORD_NAMES); do \
+	    tclsh tools/model_records.tcl run $$record $(MODEL_RECORDS)/$$record model/params; done
+	tclsh tools/model_records.tcl doc doc/model_records.md $(MODEL_RECORDS) $(MODEL_RECORD_NAMES)
 
 clean:
 	rm -rf build

@@ -61,6 +61,16 @@ if {![regexp {failures = \d+} $output]} {
     error "the logic testbench did not finish"
 }
 
+# MODEL RECORDS
+# The measurements of tools/model_records.tcl on known answers and refused
+# input, and its testbench on the ideal core.
+lassign [run_suite model_records [list tclsh [file join $root tests model_records_test.tcl]] \
+    {^(PASS|FAIL) (\S+)$}] status output
+if {![regexp {failures = \d+} $output]} {
+    puts $output
+    error "the model records tests did not finish"
+}
+
 # REAL-NUMBER MODEL
 # Known answers on an ideal core, then parameter files that must be refused.
 set sim [file join $root build model runrc_osc_tb.vvp]

@@ -736,7 +736,11 @@ proc records::main {arguments} {
     }
 }
 
-if {[catch {records::main $argv} message]} {
-    puts stderr "records.tcl: $message"
-    exit 1
+# tools/model_records.tcl sources this file for its readers, so main runs
+# only when the file is the script itself.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {records::main $argv} message]} {
+        puts stderr "records.tcl: $message"
+        exit 1
+    }
 }
