@@ -549,11 +549,11 @@ proc model_records::drift_section {folder} {
     append text "[join $rows \n]\n\n"
     append text "The worst deviation is judged against the drift row ($drift_max %) and its stretch goal ($stretch_max %).\n"
     append text "The logic column covers every recorded period. The last two columns leave out the periods that\n"
-    append text "start at a supply step, so they hold the change from temperature alone"
+    append text "start at a supply step, so they hold the change from temperature alone.\n"
     if {[llength $elsewhere] > 0} {
-        append text ". At [join $elsewhere { and }] the worst change of all falls between supply steps.\n\n"
+        append text "At [join $elsewhere { and }] the worst change of all falls between supply steps.\n\n"
     } else {
-        append text ", and the worst change of all falls at a supply step at every corner.\n\n"
+        append text "The worst change of all falls at a supply step at every corner.\n\n"
     }
     append text "| Corner | Worst period step | At | Worst step between supply steps | At |\n|---|---|---|---|---|\n"
     append text "[join $steps \n]\n"
