@@ -581,7 +581,7 @@ proc model_records::mismatch_section {folder} {
         set mapping [first $log mapping]
         set parts [expr {[dict exists $log part] ? [dict get $log part] : {}}]
         if {$mapping eq "" || [llength $parts] == 0} {
-            lappend rows "| $corner | failed |[string repeat { |} 8]"
+            lappend rows "| $corner | failed |[string repeat { |} 9]"
             continue
         }
         lassign [limit startup_cal.cal_err_pct $corner] cal_max cal_row
@@ -600,6 +600,7 @@ proc model_records::mismatch_section {folder} {
         set ran {}
         set fast {}
         set draws_z {}
+        set least ""
         set beyond 0
         set uncovered 0
         set failed 0
@@ -620,6 +621,7 @@ proc model_records::mismatch_section {folder} {
             }
             set gap [cover [dict get $part f_code2_khz] [dict get $part f_code61_khz]]
             set error [error_pct [dict get $part f_cal_khz]]
+            if {$least eq "" || $gap < [lindex $least 0]} {set least [list $gap [dict get $part index]]}
             lappend errors $error
             lappend ran $part
             lappend fast [dict get $part f_code2_khz]
@@ -639,7 +641,7 @@ proc model_records::mismatch_section {folder} {
             }
         }
         if {[llength $errors] == 0} {
-            lappend rows "| $corner | [llength $parts] | $failed |[string repeat { |} 7]"
+            lappend rows "| $corner | [llength $parts] | $failed |[string repeat { |} 8]"
             continue
         }
         lassign [statistics $errors] mean sigma
@@ -651,7 +653,8 @@ proc model_records::mismatch_section {folder} {
         set codes [lmap part $ran {dict get $part code}]
         lappend rows "| $corner | [llength $parts] | $failed | [format %+.3f $mean] % | [format %.3f $sigma] % |\
             [format %.3f $worst] % (part [dict get $worst_part index]) | [tcl::mathfunc::min {*}$codes] to [tcl::mathfunc::max {*}$codes] |\
-            $beyond ($cal_row, $cal_max %) | $uncovered | [format %.3f [expr {100.0 * $fast_sigma / $fast_mean}]] % |"
+            $beyond ($cal_row, $cal_max %) | $uncovered | [format %.2f [lindex $least 0]] kHz (part [lindex $least 1]) |\
+            [format %.3f [expr {100.0 * $fast_sigma / $fast_mean}]] % |"
     }
 
     set text "## Calibration of random parts\n\n"
@@ -688,8 +691,8 @@ proc model_records::mismatch_section {folder} {
     append text "part has cover when 100 kHz lies between them (margin at least $cover_min kHz, the bound of the\n"
     append text "mismatch_cover row, applied here at every corner). runrc_cal then searches from reset and the\n"
     append text "calibrated frequency is timed over 8 periods. The error is signed, from 100 kHz.\n\n"
-    append text "| Corner | Parts | Failed | Error mean | Error sigma | Worst error | Codes | Beyond the row | No cover | Code 2 sigma/mean of the parts |\n"
-    append text "|---|---|---|---|---|---|---|---|---|---|\n[join $rows \n]\n\n"
+    append text "| Corner | Parts | Failed | Error mean | Error sigma | Worst error | Codes | Beyond the row | No cover | Least cover | Code 2 sigma/mean of the parts |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|\n[join $rows \n]\n\n"
     if {[llength $failing] == 0} {
         append text "No part failed, lacked cover or lay beyond its row.\n"
     } else {
