@@ -25,7 +25,7 @@ The frequency is then timed over 8 periods at every point of 0 to 70 C in steps 
 at 1.5, 1.8 and 1.98 V. Drift is the largest change from the frequency at 27 C and 1.8 V, which
 the drift row bounds at 4.0 % and its stretch goal at 1.5 %. The logic column says whether
 cal_done stayed high, the code stayed put and the gated clock stayed still over all the points.
-The runs started from commit a54bd2d on a clean tree (2026-12-23 17:55 UTC) and took tt 0.1 s, ss_cold 0.1 s, ff_hot 0.1 s of wall time on one core.
+The runs started from commit 4581ab9 on a clean tree (2026-12-23 17:56 UTC) and took tt 0.1 s, ss_cold 0.1 s, ff_hot 0.1 s of wall time on one core.
 Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=temperature`, and the parameter files' SHA-1 sums begin tt c7816cea967b, ss_cold c8e1cbed0b1b, ff_hot fa937e46b531.
 
 | Corner | Calibrated at | Code | Calibrated frequency | Error (row) | 27 C, 1.8 V | Worst drift | At | Logic |
@@ -166,7 +166,7 @@ a falling edge, so every recorded period runs whole at the temperature and suppl
 The model carries no noise, so the record shows no jitter. Its period-to-period changes come from
 the temperature and supply alone, and the model holds no thermal time constant, so the sweep rate
 sets only the size of the changes between supply steps.
-The runs started from commit a54bd2d on a clean tree (2026-12-23 17:55 UTC) and took tt 1.7 s, ss_cold 1.9 s, ff_hot 1.6 s of wall time on one core.
+The runs started from commit 4581ab9 on a clean tree (2026-12-23 17:56 UTC) and took tt 1.8 s, ss_cold 1.9 s, ff_hot 1.9 s of wall time on one core.
 Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=drift +periods=12000`, and the parameter files' SHA-1 sums begin tt c7816cea967b, ss_cold c8e1cbed0b1b, ff_hot fa937e46b531.
 
 | Corner | Code | Periods | Covered | 27 C, 1.8 V | Worst deviation | At | Logic |
@@ -199,7 +199,7 @@ ss_cold and ff_hot only, so the ss_cold figure stands in at tt. The code-61 colu
 that the mapping implies at code 61 beside the measured one, as a check of one threshold error for
 every source of spread.
 The sigma figures were read from that record's run of commit 33132e8.
-The runs started from commit a54bd2d on a clean tree (2026-12-23 17:55 UTC) and took tt 3.2 s, ss_cold 3.0 s, ff_hot 2.2 s of wall time on one core.
+The runs started from commit 4581ab9 on a clean tree (2026-12-23 17:56 UTC) and took tt 3.1 s, ss_cold 4.0 s, ff_hot 2.9 s of wall time on one core.
 Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=mismatch +sigma_pct=3.223 +parts=100 +seed=1`, and the parameter files' SHA-1 sums begin tt c7816cea967b, ss_cold c8e1cbed0b1b, ff_hot fa937e46b531.
 
 | Corner | Operating point | Sigma at code 2 | Period at code 2 | dT/dV | sigma_dv | Implied sigma at code 61 | Measured at code 61 |
@@ -220,10 +220,10 @@ part has cover when 100 kHz lies between them (margin at least 0.0 kHz, the boun
 mismatch_cover row, applied here at every corner). runrc_cal then searches from reset and the
 calibrated frequency is timed over 8 periods. The error is signed, from 100 kHz.
 
-| Corner | Parts | Failed | Error mean | Error sigma | Worst error | Codes | Beyond the row | No cover | Code 2 sigma/mean of the parts |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | 0 | +0.019 % | 0.465 % | 0.864 % (part 100) | 31 to 39 | 0 (cal_typical, 1.5 %) | 0 | 3.332 % |
-| ss_cold | 100 | 0 | -0.181 % | 0.317 % | 0.692 % (part 59) | 11 to 23 | 0 (cal_corners, 2.0 %) | 0 | 3.332 % |
-| ff_hot | 100 | 0 | +0.211 % | 0.558 % | 1.183 % (part 78) | 50 to 52 | 0 (cal_corners, 2.0 %) | 0 | 2.061 % |
+| Corner | Parts | Failed | Error mean | Error sigma | Worst error | Codes | Beyond the row | No cover | Least cover | Code 2 sigma/mean of the parts |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 | 0 | +0.019 % | 0.465 % | 0.864 % (part 100) | 31 to 39 | 0 (cal_typical, 1.5 %) | 0 | 34.89 kHz (part 2) | 3.332 % |
+| ss_cold | 100 | 0 | -0.181 % | 0.317 % | 0.692 % (part 59) | 11 to 23 | 0 (cal_corners, 2.0 %) | 0 | 8.51 kHz (part 52) | 3.332 % |
+| ff_hot | 100 | 0 | +0.211 % | 0.558 % | 1.183 % (part 78) | 50 to 52 | 0 (cal_corners, 2.0 %) | 0 | 17.26 kHz (part 2) | 2.061 % |
 
 No part failed, lacked cover or lay beyond its row.
