@@ -3,10 +3,8 @@ PDK_ROOT ?= /opt/pdk
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 RTL := rtl/runrc_cal.sv
-MODEL_RECORDS_TB := build/records/model_records_tb.vvp
 
-.PHONY: all rtl model ladder layout layout_plot test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc \
-    model-records model-temperature-record model-drift-record model-mismatch-record
+.PHONY: all rtl model ladder layout layout_plot test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc
 
 all: rtl model layout
 
@@ -61,7 +59,7 @@ layout_plot: build/layout/runrc_core.gds
 # TESTS
 test: unit signoff pending
 
-unit: rtl model $(MODEL_RECORDS_TB) build/ladder.spice
+unit: rtl model build/records/model_records_tb.vvp build/ladder.spice
 	diff -q build/ladder.spice cells/ladder.spice || { echo "cells/ladder.spice is not what tools/ladder_taps.tcl writes"; exit 1; }
 	tclsh tests/run.tcl
 
@@ -147,7 +145,10 @@ records-doc:
 # record that has run into doc/model_records.md and fails when a record just
 # run crashed, lacked a parameter file or printed a line it cannot parse.
 MODEL_RECORDS := build/records/model_records
+MODEL_RECORDS_TB := build/records/model_records_tb.vvp
 MODEL_RECORD_NAMES := temperature drift mismatch
+
+.PHONY: model-records model-temperature-record model-drift-record model-mismatch-record
 
 $(MODEL_RECORDS_TB): records/model_records_tb.sv model/runrc_osc.sv $(RTL)
 	@mkdir -p $(@D)
