@@ -11,9 +11,12 @@ bench::main {
     } elseif {$argv ne ""} {
         error "unknown arguments '$argv': the only option is --passives low"
     }
-    set settle 90e-6
-    set low_end [expr {$settle + 5.0 / [bench::law 2] * 1.4}]
-    set stop [expr {$low_end + 5.0 / [bench::law 61] * 1.4}]
+    # Four law periods a code, 1.4 times over for the slow corner, hold at
+    # least four rises at code 61 down to 47 kHz. The last two periods of
+    # each slot are measured, 45 us or more after the code change.
+    set settle 60e-6
+    set low_end [expr {$settle + 4.0 / [bench::law 2] * 1.4}]
+    set stop [expr {$low_end + 4.0 / [bench::law 61] * 1.4}]
     set steps [list {0 2} [list $low_end 61]]
     set slots [list [list 2 [expr {$settle * 0.5}] $low_end] [list 61 $low_end $stop]]
     set figures [bench::stepped ends "runrc mismatch sample, codes 2 and 61" $header \

@@ -287,3 +287,17 @@ extracted core at the corner each note names.
   comparators see at their crossings is 1.2 to 1.6 mV wider than the
   settled one. The kick is now taken from the ramp run at code 32 and added
   to the swing of every code, which brought ss_cold to 0.38 %.
+
+## CI time
+
+- **Summed CPU time twice the aim.** With the model bench (about 300 s a
+  corner), the ramp bench and its fault, and the routed logic in the supply
+  bench (3,400 more transistors, about 17 minutes for 350 us), a clean-clone
+  `.ci/run` of 0e9db01 took 9,726 s of CPU time and 1,620 s of wall time on
+  8 cores. The supply run now measures four whole periods after the eighth in
+  180 us (1.5256 uA against 1.5264 uA over ten periods in 350 us), and the
+  mismatch runs give each code four law periods after a 60 us start in place
+  of five after 90 us. On samples 1 to 4 at ss_cold the shorter mismatch run
+  moved each frequency by 0.2 % or less (cover 16.27 to 20.14 kHz against
+  16.24 to 20.14 kHz, and 17.10 to 19.41 kHz against 17.27 to 19.57 kHz with
+  the low passives) and took 61 s of wall time per sample against 84 s.
