@@ -8,7 +8,7 @@ it. A second review of the plan added findings 17 and 18, and a review of
 the first circuit, run at the crossings of the ranges and with more
 mismatch samples, added findings 19 to 24. Where a test
 belongs to a part that is not built yet, the table says so and the part
-stands in ``signoff/pending``. Figures in the failing-case and fix columns
+stands in ``signoff/pending``; every part is now built. Figures in the failing-case and fix columns
 are the review's arithmetic on the kit's models and the plan, not
 simulation; a figure in the test column names the bench that made it.
 
@@ -30,8 +30,12 @@ simulation; a figure in the test column names the bench that made it.
      - ``delay`` bench at tt (schematic): dV over each printed slope plus
        2 (t_hi + t_lo) gives 9.318 us against the 9.312 us period it
        measures (0.06 %).
-       The model bench and the model's ideal-core test come with the model
-       and are pending.
+       The ideal core of ``tests/cases/ideal_core.sp`` (ngspice, unequal
+       currents, fixed delays) gives 11.581 us against the model formula's
+       11.574 us (``make unit``, suite ideal), where one delay per half
+       would give 10.5 us. ``model`` bench at every corner (extracted core,
+       ``.ci/run`` of 0e9db01): 0.008, 0.38 and 0.09 % at tt, ss_cold and
+       ff_hot.
    * - 2
      - 150 ns per crossing cannot be met at 100 nA on a 71 mV/us ramp; with
        the old centring ss_cold needed codes 0 to 3.
@@ -46,8 +50,10 @@ simulation; a figure in the test column names the bench that made it.
      - breaks a budget, risks mismatch_cover and trim_step
      - Taps for a constant 1.25 kHz step at typical, 145 to 66 kHz.
      - ``trim`` (tt), ``mismatch`` (ss_cold), ``startup_cal`` at every
-       corner. The slow-passives-hot and fast-passives-cold runs outside CI
-       have not been run yet.
+       corner. ``make crossings`` ran the passive crossings (slow
+       transistors with low passives cold, fast transistors with high
+       passives hot) with a calibration from a supply ramp
+       (``doc/crossings.md``); ``mismatch_cover_lowrc`` holds the first.
    * - 4
      - pfet_01v8 units on vbp need about 1.2 V of Vsg, below the OTA's
        floor at 1.5 V, so I falls to a third at ss, 0 C.
@@ -73,27 +79,37 @@ simulation; a figure in the test column names the bench that made it.
        step every copy on vbp by about 15 %.
      - risks model_agreement and drift
      - Both sources always on and steered to a held dump node.
-     - ``delay`` bench slopes at every corner; ``supply``.
+     - ``delay`` bench slopes; ``ramp`` at every corner (extracted core,
+       ``.ci/run`` of 0e9db01): the charge and discharge slopes differ by
+       1.33, 2.53 and 0.02 %, held by the row ramp_balance; ``supply``.
    * - 8
      - With osc stopped the logic waits for ever, cal_done never rises and
        the reference clock keeps running.
      - risk
      - 512 reference cycles without an osc edge end any waiting state as
        too slow.
-     - Logic testbench cases ``stuck_low_*`` and ``stuck_high_*``.
+     - Logic testbench cases ``stuck_low_*`` and ``stuck_high_*``; the
+       ``logic`` bench around the model holds osc low and high at each
+       corner's parameters (cal_done after 3,592 cycles, code 0).
    * - 9
      - rst_n rising with cal_en low loads code 0 and gates the clock, so a
        later code_in is ignored.
      - risk
      - With cal_en low, trim follows code_in through a mux.
-     - Logic testbench cases ``code_in_*`` and ``done_then_code_in``.
+     - Logic testbench cases ``code_in_*`` and ``done_then_code_in``; the
+       ``logic`` bench writes code_in after reset with cal_en low at each
+       corner's parameters.
    * - 10
      - C taken from the MIM alone and T_D from a bare comparator leave the
        model 3 to 4 % off.
      - breaks model_agreement
      - Ramp bench for C_eff and both currents, comparator plus latch at the
        corner's slope.
-     - Model bench, pending with the model.
+     - ``model`` bench at every corner: C_eff from two ramp runs, 0.5 pF
+       apart, t_hi and t_lo from the comparators and a latch copy at the
+       ramp's own slope. The settled swing left the model 0.95 % fast at
+       ss_cold, so the comparators' kick on the followers, taken at code 32,
+       is added (``doc/failures.md``, Model); 0.38 % worst after.
    * - 11
      - A bit takes 10 periods, so calibration ends near 0.9 ms at ss and a
        1 ms run leaves too little to measure.
@@ -161,6 +177,8 @@ simulation; a figure in the test column names the bench that made it.
        reset state, so raising cal_en starts again from the 16-period wait.
      - Logic testbench cases ``pause_done``, ``pause_code_36`` and
        ``pause_restarted``; the last two fail on the logic without the fix.
+       The ``logic`` bench pauses cal_en in five states of the search at
+       each corner's parameters.
    * - 19
      - Offsets set the untrimmed spread: 10.4 % period sigma at ss_cold from
        comparator pairs of W 2 L 1 (11 to 12 mV each), and CI's 20 seeds pass

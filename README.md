@@ -28,85 +28,56 @@ supply range is 1.5 to 1.98 V and the temperature range 0 to 70 C.
           +-------------+                            +---------+
 ```
 
-## Datasheet
+## Figures
 
-Every figure below simulates the drawn and extracted timing core
-(runrc_core: ladder, ramp, comp_hi and comp_lo, capacitance-only
-extraction by signoff) with ptat, the followers and the latch as schematics
-and the estimated wire loads of `cells/runrc_analog.spice` between the
-blocks, unless its row says schematic. The figures come from `.ci/run` on a
-clean clone of commit fee1ead (8 cores, 849 s of wall time, SIGNOFF OPEN for
-`signoff/runrc.toml` and SIGNOFF PASS for `signoff/runrc_core.toml`). A
-later clean-clone run of bef370f, whose change since reads the trim law from
-one place, gave the same figures in 1268 s. The first table is at tt (1.8 V,
-27 C).
-
-| Figure | Value | Bench, corner | Netlist |
-|---|---|---|---|
-| Calibrated frequency, error from 100 kHz | 99.47 kHz, 0.53 % | startup_cal, tt | extracted core |
-| Calibrated code | 36 | startup_cal, tt | extracted core |
-| Start-up time (first 8 periods within 2 %) | 35.2 us from the start of the ramp | startup_cal, tt | extracted core |
-| cal_done | 757 us | startup_cal, tt | extracted core |
-| Supply current, running, logic idle | 1.52 uA | supply, tt | extracted core |
-| Trim range | 152.6 kHz (code 0) to 61.4 kHz (code 63) | trim, tt | extracted core |
-| Trim step | 1.21 to 1.87 kHz | trim, tt | extracted core |
-| Drift with the code frozen at 27 C and 1.8 V | 1.23 % | drift, tt | extracted core |
-| follower_hi, follower_lo phase margin | 68.4, 73.0 deg | follower_ac, tt | schematic |
-| PTAT loop phase margin | 88.8 deg | ptat_ac, tt | schematic |
-| PTAT start-up from a 20 us ramp | 31.8 us | ptat_start, tt | extracted core as load |
-| Start-up at code 32, extracted core alone drawn | 37.5 us, 105.2 kHz | core_start, tt (`signoff/runrc_core.toml`) | extracted core |
-| Core area, wiring capacitance | 53,772 um2, 1489 fF | `signoff/runrc_core.toml` | layout |
-
-The other corners, from the same run:
+The datasheet is `doc/datasheet.md`. The figures below come from the
+clean-clone `.ci/run` of commit 0e9db01 (8 cores, 1,620 s of wall time and
+9,726 s of CPU time, exit 0), which gave SIGNOFF OPEN for
+`signoff/runrc.toml`, with only stretch rows open, and SIGNOFF PASS for
+`signoff/runrc_core.toml`. Every analog row simulates the extracted
+runrc_core with ptat, the followers and the latch as schematics, except
+the phase margins, which are schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cal_corners (cal_typical at tt) | 2 % (1.5 %) | 0.53 %, code 36 | 0.76 %, code 18 | 0.39 %, code 52 |
+| cal_typical, cal_corners | 1.5 %, 2 % | 0.53 %, code 36 | 0.76 %, code 18 | 0.39 %, code 52 |
 | start_time | 200 us | 35.2 us | 46.0 us | 28.1 us |
-| drift | 4 % | 1.23 % | 1.83 % | 0.98 % |
-| drift_stretch (printed only) | 1.5 % | 1.23 % | 1.83 % | 0.98 % |
-| mismatch_cover, 20 fixed seeds | 0 kHz | | 6.63 kHz, worst sample | |
-| mismatch_cover_lowrc, 20 fixed seeds, low passives | 0 kHz | | 15.99 kHz, worst sample | |
-| follower_hi_pm | 60 deg | 68.4 | 71.2 | 64.9 |
-| follower_lo_pm | 60 deg | 73.0 | 77.7 | 69.0 |
+| drift (stretch 1.5 %) | 4 % | 1.23 % | 1.83 % | 0.98 % |
+| trim_monotonic, trim_step | 0, 2 kHz | 1.21 to 1.87 kHz | | |
+| mismatch_cover, 20 seeds | 0 kHz | | 6.63 kHz | |
+| mismatch_cover_lowrc (own row), 20 seeds | 0 kHz | | 15.99 kHz | |
+| supply_current, logic idle (stretch 1.5 uA) | 3 uA | 1.53 uA | | |
+| model_agreement | 1 % | 0.008 % | 0.38 % | 0.09 % |
+| ramp_balance (own row) | 5 % | 1.33 % | 2.53 % | 0.02 % |
+| follower_hi_pm, follower_lo_pm | 60 deg | 68.4, 73.0 | 71.2, 77.7 | 64.9, 69.0 |
 | ptat_loop_pm | 60 deg | 88.8 | 89.0 | 88.7 |
 | ptat_start | 50 us | 31.8 us | 35.5 us | 27.5 us |
 | core_start (`runrc_core.toml`) | 200 us | 37.5 us | 48.5 us | 30.0 us |
+| logic_bench, logic_reset, cal_pause | 0 | 0, 0, 0 | | |
+| flow_setup, flow_hold, flow_route | 0 | 118.3 ns, 0.206 ns, 0 | | |
 
-mismatch_cover_lowrc is the project's own row: the mismatch run at ss_cold
-with the kit's low resistor and capacitor sections, the crossing where the
-first circuit missed 100 kHz. The two planted faults (a wrong-rail start-up
-capacitor in ptat, a missing resistor join in the layout script) were caught
-in the same run, by ptat_start and by LVS. The summed run time of the
-simulations in that run is about 5,600 s (drift 1,540 s, the two mismatch
-rows 2,430 s, startup_cal 760 s, trim 580 s), read off the run folders.
-Every whole-circuit run but `supply` uses a 10 ns maximum step, which reads
-the period about 0.15 % short against 5 ns.
+The four planted faults were caught in the same run: a wrong-rail start-up
+capacitor in ptat (ptat_start), a charge unit of the wrong length
+(ramp_balance, whose I_up is a parameter of the model), a period count one
+too long in runrc_cal (logic_bench), and a missing resistor join in the
+layout script (LVS). Since that run the supply bench measures four periods
+instead of ten and the mismatch runs are shorter (`doc/failures.md`, CI
+time).
 
 Out of CI, with their own records:
 
+- `doc/model_records.md` (`make model-records`): the real-number model under
+  runrc_cal in Icarus on the parameters of `model/params/`. The code found
+  at 27 C drifts at most 0.92, 1.51 and 1.48 % at tt, ss_cold and ff_hot,
+  a 12,000-period record with the temperature swept and the supply stepped
+  gives the same worst figures, and 100 random parts per corner calibrate
+  within 0.86, 0.69 and 1.18 %. These are the model's figures.
 - `doc/records.md` (`make mismatch-record`, `make drift-record`): 40 fixed
   seeds at ss_cold and ff_hot, extracted core. The untrimmed frequency's
-  sigma at code 2, the fast end where offsets weigh most, is 3.22 % at
-  ss_cold and 2.00 % at ff_hot (1.97 and 1.29 % at code 61); the worst
-  cover is 6.62 and 14.81 kHz. One ff_hot sample failed on a 1 ns runt
-  (see `doc/failures.md`, spurious latch flips). Drift with 4 seeds at tt
-  and ss_cold is in the same file.
+  sigma at code 2 is 3.22 % at ss_cold and 2.00 % at ff_hot, against a
+  3 % budget.
 - `doc/crossings.md` (`make crossings`): each block's shortest bench at the
-  five crossings of the ranges, and a calibration from a supply ramp at the
-  two passive crossings. No run failed and no figure missed its row.
-- Block offsets (`signoff sim records/runrc_records.toml offset`, 40 seeds,
-  schematic): comp_hi 2.1 and 1.8 mV, comp_lo 2.37 and 2.21 mV,
-  follower_hi 1.6 and 1.5 mV, follower_lo 1.6 and 1.4 mV sigma at ss_cold
-  and ff_hot.
-
-![Frequency of each period through start-up and calibration](doc/plots/startup.png)
-![Frequency against trim code](doc/plots/trim.png)
-![Frozen-code frequency against temperature](doc/plots/drift.png)
-![runrc_core as drawn](doc/plots/runrc_core.png)
-
-The first three plots are drawn by `tools/plots.tcl` from the same run, the
-layout picture by `make layout_plot` (`tools/layout_png.tcl`).
+  five crossings of the ranges. No run failed and no figure missed its row.
 
 Rows and parts still open are in `signoff/pending`, which `make test`
 prints: the drift and supply stretch rows and the budget of the untrimmed
@@ -146,6 +117,8 @@ simulations run at once):
     make crossings CORES=4        # doc/crossings.md
     make mismatch-record CORES=8  # doc/records.md, 40 seeds at ss_cold and ff_hot
     make drift-record CORES=8     # doc/records.md, 4 seeds at tt and ss_cold
+    make model-params CORES=3     # model/params/, the model's parameters at three corners
+    make model-records            # doc/model_records.md, records on the model
     make layout_plot              # doc/plots/runrc_core.png
 
 ## Tree
@@ -158,6 +131,7 @@ simulations run at once):
 | `flow/` | the logic's OpenROAD flow: `flow.tcl`, which runs the stock ORFS flow, its `config.mk`, the SDC and the hook after the clock tree |
 | `benches/` | ngspice decks and the Tcl command benches, one per row, and the block benches `delay`, `ladder_dc` and `offset` |
 | `tools/` | `freq.py` (frequency from interpolated crossings), `bench.tcl` (shared by the command benches), `ladder_taps.tcl` (writes `cells/ladder.spice`), `netlist_spice.tcl` (the flow's netlist as a SPICE subcircuit of the kit's cells), `records.tcl` (the out-of-CI runs and their documents), `plots.tcl` and `layout_png.tcl` (the pictures) |
+| `model/` | `runrc_osc.sv`, the real-number model, and its parameter files in `params/` |
 | `tests/` | unit tests of `freq.py`, the directed Icarus testbench of `runrc_cal`, `run.tcl`, which runs both, the testbench of `runrc_cal` around the real-number model, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations `runrc.toml` and `runrc_core.toml`, the locked limits and the open items |
 | `records/` | the configuration of the out-of-CI runs: the five crossing corners, the offset rows and the seeded records |
@@ -191,6 +165,17 @@ temperature range. Six more copies of the logic start from power-up with
 every flop unknown, with cal_en high or low and osc running or held, and
 x_after_reset counts the outputs that are not 0 or 1 at the release of
 rst_n and at every reference edge after it. A bench run takes about 5 s.
+
+The model bench (`model`) takes the real-number model's parameters from
+block runs at the corner and holds the model against the whole circuit at
+code 32. A DC sweep of the code, with the ramp held, gives the settled
+swing vh - vl of all 64 codes. With the loop cut at the latch, a bench
+latch turns vc round 0.1 V beyond each threshold, so the ramp runs at its
+own slope with both comparators attached, and a copy of the latch driven
+by the comparators gives t_hi and t_lo. A second ramp run with 0.5 pF added
+on vc gives C_eff and so both currents, and the swing that the comparators
+see in the ramp run adds a kick of 0.9 to 1.6 mV to every code. The `ramp`
+bench runs the first ramp run alone for the row ramp_balance.
 
 ## Drawn core
 

@@ -1,0 +1,205 @@
+# runrc datasheet
+
+runrc is a 100 kHz RC relaxation oscillator with start-up self-calibration
+for the always-on domain of a body-sensor SoC in SKY130. It is the SoC's
+wake-up timer and replaces a 32 kHz crystal and its two pins. A PTAT current
+charges and discharges a MIM capacitor between two thresholds that a copy of
+the same current sets on a resistor ladder, so the current cancels and the
+period is set by R2 C and the two crossing delays. At start-up the
+calibration logic counts a 4 MHz reference over 8 oscillator periods per
+bit, picks one of 64 ladder taps by successive approximation, holds the code
+and stops its own clock.
+
+## Block diagram
+
+```
+          vbp, vbn
+  +------+--------+------------------------------+
+  | ptat |        |                              |
+  +------+    +---v----+ vh_tap +-------------+  vh  +---------+ reset
+              | ladder +------->| follower_hi +----->| comp_hi +-------+
+              | 64 taps| vl_tap +-------------+  vl  +---------+       |
+              |  tree  +------->| follower_lo +----->| comp_lo +--+    |
+              +---^----+        +-------------+      +----^----+  |set |
+                  | trim[5:0]                             | vc    v    v
+                  |                                  +----+----+ +-------+
+  clk_ref, rst_n  |                                  |  ramp   |<+ latch +--> clk_out
+  cal_en, code_in |                                  | I up/dn,| | SR    |
+          +-------+-----+   cal_done                 |  C      | +---+---+
+          |  runrc_cal  |<-------------------------------------------+ osc
+          +-------------+                            +---------+
+```
+
+ladder, ramp, comp_hi and comp_lo form the drawn timing core runrc_core.
+ptat, the two followers and the latch are schematics in this release, with
+estimated wire loads between the blocks. runrc_cal is routed by the stock
+OpenROAD flow on sky130_fd_sc_hd.
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| vdd | supply | | 1.5 to 1.98 V, shared by the analog blocks and the logic |
+| vss | supply | | ground |
+| clk_out | output | vdd | oscillator clock, high while the ramp charges |
+| clk_ref | input | vdd | 4 MHz reference, needed only during calibration |
+| rst_n | input | async | active-low reset of the calibration logic, synchronised inside |
+| cal_en | input | async | 1: run the search after reset; 0: trim follows code_in |
+| code_in[5:0] | input | static | trim code used while cal_en is low |
+| cal_done | output | clk_ref | rises when the search ends, then the code is held |
+| trim[5:0] | output | | the code applied to the ladder, for test and for storing |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.5 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Reference clock during calibration | | 4 | | MHz |
+
+## Electrical characteristics
+
+The figures below come from the clean-clone `.ci/run` of commit 0e9db01
+(exit 0, SIGNOFF OPEN with only the stretch rows open), unless the source
+column says otherwise. Min and max are over the three corners: tt (1.8 V,
+27 C), ss_cold (ss, high R and C, 1.5 V, 0 C) and ff_hot (ff, low R and C,
+1.98 V, 70 C). "Extracted" means the extracted runrc_core with ptat, the
+followers and the latch as schematics. The calibration and drift rows run
+the whole circuit with runrc_cal co-simulated through d_cosim.
+
+| Parameter | Min | Typ (tt) | Max | Limit | Source |
+|---|---|---|---|---|---|
+| Calibrated frequency | 99.24 kHz | 99.47 kHz | 99.61 kHz | | startup_cal, extracted |
+| Calibrated error from 100 kHz | 0.39 % | 0.53 % | 0.76 % | 1.5 % at tt, 2 % | startup_cal, extracted |
+| Calibrated code | 18 | 36 | 52 | | startup_cal, extracted |
+| Start-up time from a 20 us supply ramp | 28.1 us | 35.2 us | 46.0 us | 200 us | startup_cal, extracted |
+| cal_done after the start of the ramp | 683 us | 757 us | 799 us | | startup_cal, extracted |
+| Drift, code frozen at 27 C and 1.8 V, 0 to 70 C and 1.5 to 1.98 V | 0.98 % | 1.23 % | 1.83 % | 4 % (stretch 1.5 %) | drift, extracted |
+| Trim range, code 0 to code 63 | | 152.6 to 61.4 kHz | | | trim, extracted |
+| Trim step | 1.21 kHz | | 1.87 kHz | 2 kHz, monotonic | trim, extracted |
+| Supply current, running, logic idle | | 1.53 uA | | 3 uA (stretch 1.5 uA) | supply, extracted, logic on the kit's cells |
+| Untrimmed cover of 100 kHz, codes 2 and 61, 20 seeds at ss_cold | 6.63 kHz | | | 0 kHz | mismatch, extracted |
+| The same with low R and C at ss_cold | 15.99 kHz | | | 0 kHz | mismatch_lowrc, extracted |
+| Untrimmed frequency sigma at code 2 | | | 3.22 % (ss_cold) | 3 % budget, missed | `make mismatch-record`, 40 seeds, extracted |
+| Crossing delays t_hi, t_lo at code 32 | 0.26, 0.38 us | 0.45, 0.54 us | 0.65, 0.75 us | | ramp, extracted |
+| Charge and discharge slope difference | 0.02 % | 1.33 % | 2.53 % | 5 % | ramp, extracted |
+| follower_hi phase margin | 64.9 deg | 68.4 deg | 71.2 deg | 60 deg | follower_ac, schematic |
+| follower_lo phase margin | 69.0 deg | 73.0 deg | 77.7 deg | 60 deg | follower_ac, schematic |
+| PTAT loop phase margin | 88.7 deg | 88.8 deg | 89.0 deg | 60 deg | ptat_ac, schematic |
+| PTAT start-up to within 2 % | 27.5 us | 31.8 us | 35.5 us | 50 us | ptat_start, extracted core as load |
+
+No jitter figure is given. ngspice has no periodic noise analysis and its
+devices are silent in transient, and no estimate from .noise has been made.
+
+## Calibration
+
+After rst_n is released with cal_en high, runrc_cal runs on clk_ref alone.
+osc passes a two-flop synchroniser and its rising edges are counted. The
+search waits 16 oscillator periods, then tries each bit from the MSB. It
+sets the bit just after a falling edge of osc, while vh is not in use, lets
+one period pass, and counts reference cycles over the next 8 periods. The
+bit is kept when the count is 322 or less. The frequency falls as the code
+rises, so the search ends on the lowest frequency at or above about
+99.4 kHz, and the result lies within -0.6 % and +1.1 % of 100 kHz plus one
+count in 322. A bit takes 10 periods and the whole search 76, about 0.76 ms
+at 100 kHz. cal_done then rises, the code is held and a
+sky130_fd_sc_hd__dlclkp_1 cell stops the logic's clock, so clk_ref can be
+stopped.
+
+| Event | Time at tt (startup_cal, extracted) |
+|---|---|
+| Supply ramp 0 to 1.8 V | 0 to 20 us |
+| rst_n released (bench) | 30 us |
+| First 8 periods within 2 % of each other | 35.2 us |
+| cal_done | 757 us |
+
+Any state that waits for osc also counts reference cycles, and 512 cycles
+with no osc edge end it as too slow, so a dead oscillator still finishes
+with cal_done high (code 0). While cal_en and cal_done are both low the
+search is held in reset, so a pause of cal_en restarts it from the
+16-period wait. With cal_en low the trim follows code_in through a mux and
+the logic's clock stays gated. A new search needs rst_n.
+
+## Calibration logic
+
+| Parameter of runrc_cal | Value | Meaning |
+|---|---|---|
+| WAIT_PERIODS | 16 | settling periods before the first trial |
+| COUNT_PERIODS | 8 | counted periods per bit |
+| COUNT_LIMIT | 322 | a bit is kept at this count or less |
+| WATCHDOG_CYCLES | 512 | reference cycles without an osc edge that end a state |
+
+The routed block (`make flow`, flow bench of the same run) has 282 logic
+cells (47 registers, the clock gate, the clock tree and port buffers) on a
+die of 7,158 um2 (core 6,314 um2, cell area 2,965 um2), with 573 fill and
+77 tap cells. Its worst setup slack is 118.3 ns and its worst hold slack
+0.206 ns over the kit's ss 1.44 V and ff 1.95 V Liberty at -40 C with a 5 %
+derate, with 0 routing violations.
+
+The logic bench runs runrc_cal around the real-number model with the
+parameters of each corner: 144 checks, none failing, and no output unknown
+at the release of rst_n or at any reference edge after it (408,058
+samples).
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| runrc_core (ladder, ramp, comp_hi, comp_lo) | 53,772 um2 | `signoff/runrc_core.toml`, layout |
+| runrc_cal | 7,158 um2 die, 2,965 um2 of cells | flow bench |
+| ptat, followers, latch | not drawn | |
+
+The core misses its area goal of 0.02 mm2, mostly through the resistor
+array.
+
+## Real-number model
+
+model/runrc_osc.sv gives the period from the block parameters of one
+corner:
+
+T = C_eff dV (1/I_up + 1/I_dn) + t_hi (1 + I_up/I_dn) + t_lo (1 + I_dn/I_up)
+
+dV is the swing of the selected code at the follower outputs, C_eff the
+capacitance on vc with both comparator inputs, switches and wire, and t_hi
+and t_lo the delays from each crossing to the latch output at the ramp's own
+slope. Temperature and supply enter through linear coefficients taken from
+runs at 0 and 70 C and at 1.5 and 1.98 V. The parameter files of the three
+corners are in model/params/ (`make model-params`). The model has no noise.
+
+| Corner | C_eff | I_up | I_dn | t_hi | t_lo | dV at code 32 | Model at code 32 | Transistors | Difference (limit 1 %) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.468 pF | 163.3 nA | 161.1 nA | 0.455 us | 0.540 us | 0.2470 V | 105.22 kHz | 105.21 kHz | 0.008 % |
+| ss_cold | 2.723 pF | 134.4 nA | 131.1 nA | 0.652 us | 0.752 us | 0.2222 V | 83.87 kHz | 83.55 kHz | 0.38 % |
+| ff_hot | 2.220 pF | 208.2 nA | 208.2 nA | 0.256 us | 0.377 us | 0.2809 V | 137.83 kHz | 137.71 kHz | 0.09 % |
+
+The model bench of the same run takes these from block runs of the
+extracted core at the corner and compares the model in Icarus with the
+whole circuit at code 32. On the model (`doc/model_records.md`), the code
+found at 27 C drifts at most 0.92, 1.51 and 1.48 % over 0 to 70 C and 1.5
+to 1.98 V at tt, ss_cold and ff_hot, and 100 random parts per corner drawn
+from the measured untrimmed sigma all calibrate within 0.86, 0.69 and
+1.18 %. The model's drift differs from the extracted circuit's by up to
+0.5 points.
+
+## Curves
+
+![Frequency of each period through start-up and calibration, tt](plots/startup.png)
+
+![Frequency against trim code, tt](plots/trim.png)
+
+![Frozen-code frequency against temperature per corner, 1.8 V](plots/drift.png)
+
+![Untrimmed frequency at codes 2 and 61 over the 20 mismatch seeds, ss_cold](plots/mismatch.png)
+
+![runrc_core as drawn](plots/runrc_core.png)
+
+The first four plots are drawn by `tools/plots.tcl` from the run folder of
+the `.ci/run` above (extracted core), the layout by `make layout_plot`.
+
+## Not met
+
+- Drift stretch goal of 1.5 %: 1.83 % at ss_cold.
+- Supply stretch goal of 1.5 uA: 1.53 uA at tt.
+- Untrimmed sigma budget of 3 % at ss_cold: 3.22 %, after three recorded
+  attempts (`doc/failures.md`).
+- Core area goal of 0.02 mm2: 0.054 mm2.
