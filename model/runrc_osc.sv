@@ -44,24 +44,23 @@ module runrc_osc #(
   // must come back over that distance at the other slope, so each delay
   // counts once on its own side and once, scaled by the slope ratio, on the
   // other.
-  function automatic real charge_s(input logic [5:0] code);
+  function automatic real half_s(input logic [5:0] code, input bit charging);
     real swing, up, down, high, low;
     swing = scaled(dv[code], dv_tc, dv_vc) + dv_offset_v;
     up    = scaled(i_up, i_up_tc, i_up_vc);
     down  = scaled(i_dn, i_dn_tc, i_dn_vc);
     high  = scaled(t_hi, t_hi_tc, t_hi_vc);
     low   = scaled(t_lo, t_lo_tc, t_lo_vc);
-    return c_eff * swing / up + high + low * down / up;
+    if (charging) return c_eff * swing / up + high + low * down / up;
+    return c_eff * swing / down + low + high * up / down;
+  endfunction
+
+  function automatic real charge_s(input logic [5:0] code);
+    return half_s(code, 1'b1);
   endfunction
 
   function automatic real discharge_s(input logic [5:0] code);
-    real swing, up, down, high, low;
-    swing = scaled(dv[code], dv_tc, dv_vc) + dv_offset_v;
-    up    = scaled(i_up, i_up_tc, i_up_vc);
-    down  = scaled(i_dn, i_dn_tc, i_dn_vc);
-    high  = scaled(t_hi, t_hi_tc, t_hi_vc);
-    low   = scaled(t_lo, t_lo_tc, t_lo_vc);
-    return c_eff * swing / down + low + high * up / down;
+    return half_s(code, 1'b0);
   endfunction
 
   // T = C_eff dV (1/I_up + 1/I_dn) + t_hi (1 + I_up/I_dn) + t_lo (1 + I_dn/I_up),
