@@ -34,7 +34,7 @@ simulation; a figure in the test column names the bench that made it.
        currents, fixed delays) gives 11.581 us against the model formula's
        11.574 us (``make unit``, suite ideal), where one delay per half
        would give 10.5 us. ``model`` bench at every corner (extracted core,
-       ``.ci/run`` of 0e9db01): 0.008, 0.38 and 0.09 % at tt, ss_cold and
+       ``.ci/run`` of c966bea): 0.008, 0.38 and 0.09 % at tt, ss_cold and
        ff_hot.
    * - 2
      - 150 ns per crossing cannot be met at 100 nA on a 71 mV/us ramp; with
@@ -80,7 +80,7 @@ simulation; a figure in the test column names the bench that made it.
      - risks model_agreement and drift
      - Both sources always on and steered to a held dump node.
      - ``delay`` bench slopes; ``ramp`` at every corner (extracted core,
-       ``.ci/run`` of 0e9db01): the charge and discharge slopes differ by
+       ``.ci/run`` of c966bea): the charge and discharge slopes differ by
        1.33, 2.53 and 0.02 %, held by the row ramp_balance; ``supply``.
    * - 8
      - With osc stopped the logic waits for ever, cal_done never rises and

@@ -31,10 +31,10 @@ supply range is 1.5 to 1.98 V and the temperature range 0 to 70 C.
 ## Figures
 
 The datasheet is `doc/datasheet.md`. The figures below come from the
-clean-clone `.ci/run` of commit 0e9db01 (8 cores, 1,620 s of wall time and
-9,726 s of CPU time, exit 0), which gave SIGNOFF OPEN for
-`signoff/runrc.toml`, with only stretch rows open, and SIGNOFF PASS for
-`signoff/runrc_core.toml`. Every analog row simulates the extracted
+clean-clone `.ci/run` of commit c966bea (8 cores, 1,371 s of wall time and
+7,984 s of CPU time, exit 0), which gave SIGNOFF PASS for both
+`signoff/runrc.toml` and `signoff/runrc_core.toml`. The stretch rows are
+printed there and gate nothing. Every analog row simulates the extracted
 runrc_core with ptat, the followers and the latch as schematics, except
 the phase margins, which are schematic.
 
@@ -44,7 +44,7 @@ the phase margins, which are schematic.
 | start_time | 200 us | 35.2 us | 46.0 us | 28.1 us |
 | drift (stretch 1.5 %) | 4 % | 1.23 % | 1.83 % | 0.98 % |
 | trim_monotonic, trim_step | 0, 2 kHz | 1.21 to 1.87 kHz | | |
-| mismatch_cover, 20 seeds | 0 kHz | | 6.63 kHz | |
+| mismatch_cover, 20 seeds | 0 kHz | | 6.61 kHz | |
 | mismatch_cover_lowrc (own row), 20 seeds | 0 kHz | | 15.99 kHz | |
 | supply_current, logic idle (stretch 1.5 uA) | 3 uA | 1.53 uA | | |
 | model_agreement | 1 % | 0.008 % | 0.38 % | 0.09 % |
@@ -60,9 +60,7 @@ The four planted faults were caught in the same run: a wrong-rail start-up
 capacitor in ptat (ptat_start), a charge unit of the wrong length
 (ramp_balance, whose I_up is a parameter of the model), a period count one
 too long in runrc_cal (logic_bench), and a missing resistor join in the
-layout script (LVS). Since that run the supply bench measures four periods
-instead of ten and the mismatch runs are shorter (`doc/failures.md`, CI
-time).
+layout script (LVS).
 
 Out of CI, with their own records:
 

@@ -59,8 +59,8 @@ OpenROAD flow on sky130_fd_sc_hd.
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone `.ci/run` of commit 0e9db01
-(exit 0, SIGNOFF OPEN with only the stretch rows open), unless the source
+The figures below come from the clean-clone `.ci/run` of commit c966bea
+(exit 0, SIGNOFF PASS, with the stretch rows printed), unless the source
 column says otherwise. Min and max are over the three corners: tt (1.8 V,
 27 C), ss_cold (ss, high R and C, 1.5 V, 0 C) and ff_hot (ff, low R and C,
 1.98 V, 70 C). "Extracted" means the extracted runrc_core with ptat, the
@@ -78,7 +78,7 @@ the whole circuit with runrc_cal co-simulated through d_cosim.
 | Trim range, code 0 to code 63 | | 152.6 to 61.4 kHz | | | trim, extracted |
 | Trim step | 1.21 kHz | | 1.87 kHz | 2 kHz, monotonic | trim, extracted |
 | Supply current, running, logic idle | | 1.53 uA | | 3 uA (stretch 1.5 uA) | supply, extracted, logic on the kit's cells |
-| Untrimmed cover of 100 kHz, codes 2 and 61, 20 seeds at ss_cold | 6.63 kHz | | | 0 kHz | mismatch, extracted |
+| Untrimmed cover of 100 kHz, codes 2 and 61, 20 seeds at ss_cold | 6.61 kHz | | | 0 kHz | mismatch, extracted |
 | The same with low R and C at ss_cold | 15.99 kHz | | | 0 kHz | mismatch_lowrc, extracted |
 | Untrimmed frequency sigma at code 2 | | | 3.22 % (ss_cold) | 3 % budget, missed | `make mismatch-record`, 40 seeds, extracted |
 | Crossing delays t_hi, t_lo at code 32 | 0.26, 0.38 us | 0.45, 0.54 us | 0.65, 0.75 us | | ramp, extracted |

@@ -290,14 +290,18 @@ extracted core at the corner each note names.
 
 ## CI time
 
-- **Summed CPU time twice the aim.** With the model bench (about 300 s a
-  corner), the ramp bench and its fault, and the routed logic in the supply
-  bench (3,400 more transistors, about 17 minutes for 350 us), a clean-clone
-  `.ci/run` of 0e9db01 took 9,726 s of CPU time and 1,620 s of wall time on
-  8 cores. The supply run now measures four whole periods after the eighth in
-  180 us (1.5256 uA against 1.5264 uA over ten periods in 350 us), and the
-  mismatch runs give each code four law periods after a 60 us start in place
-  of five after 90 us. On samples 1 to 4 at ss_cold the shorter mismatch run
-  moved each frequency by 0.2 % or less (cover 16.27 to 20.14 kHz against
-  16.24 to 20.14 kHz, and 17.10 to 19.41 kHz against 17.27 to 19.57 kHz with
-  the low passives) and took 61 s of wall time per sample against 84 s.
+- **Summed CPU time twice the aim** (open). With the model bench (about
+  300 s a corner), the ramp bench and its fault, and the routed logic in the
+  supply bench (3,400 more transistors, about 17 minutes for 350 us), CI's
+  CPU time went well past the 4,800 s aimed at. The supply run now measures
+  four whole periods after the eighth in 180 us (1.5256 uA against 1.5264 uA
+  over ten periods in 350 us), and a clean-clone `.ci/run` of 0e9db01 with
+  it took 9,726 s of CPU time and 1,620 s of wall time on 8 cores. The
+  mismatch runs then gave each code four law periods after a 60 us start in
+  place of five after 90 us. On samples 1 to 4 at ss_cold that moved each
+  frequency by 0.2 % or less (cover 16.27 to 20.14 kHz against 16.24 to
+  20.14 kHz, and 17.10 to 19.41 kHz against 17.27 to 19.57 kHz with the low
+  passives) and took 61 s of wall time per sample against 84 s. The
+  clean-clone `.ci/run` of c966bea took 7,984 s of CPU time and 1,371 s of
+  wall time. Drift (about 1,800 s) and the two mismatch rows (about 2,060 s)
+  remain the longest runs, and no part of them has been cut yet.
