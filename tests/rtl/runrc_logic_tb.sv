@@ -318,6 +318,16 @@ module runrc_logic_tb
     return 7 * dut.WATCHDOG_CYCLES + 16;
   endfunction
 
+  // A search from reset with osc held at one level ends by the watchdog on code 0.
+  task automatic dead_oscillator(input int mode, input string level);
+    int taken;
+    restart(1'b1, mode);
+    wait_done(stuck_cycles(), taken);
+    check({"stuck_", level, "_done"}, cal_done === 1'b1);
+    check({"stuck_", level, "_code_0"}, trim === 6'd0);
+    $display("# %s osc held %s: cal_done after %0d cycles, code %0d", corner, level, taken, trim);
+  endtask
+
   // CASES AT ONE CORNER
   task automatic run_corner(input int index, input string path);
     int         limit;
@@ -385,16 +395,8 @@ module runrc_logic_tb
     check("reset_after_done_search", cal_done === 1'b1 && best_code(trim));
 
     // DEAD OSCILLATOR FROM RESET
-    restart(1'b1, STUCK_LOW);
-    wait_done(stuck_cycles(), taken);
-    check("stuck_low_done", cal_done === 1'b1);
-    check("stuck_low_code_0", trim === 6'd0);
-    $display("# %s osc held low: cal_done after %0d cycles, code %0d", corner, taken, trim);
-    restart(1'b1, STUCK_HIGH);
-    wait_done(stuck_cycles(), taken);
-    check("stuck_high_done", cal_done === 1'b1);
-    check("stuck_high_code_0", trim === 6'd0);
-    $display("# %s osc held high: cal_done after %0d cycles, code %0d", corner, taken, trim);
+    dead_oscillator(STUCK_LOW, "low");
+    dead_oscillator(STUCK_HIGH, "high");
 
     // OSCILLATOR STOPS DURING THE SEARCH
     // It stops once bits 5 to 3 are decided, which keep their values, and
