@@ -3,8 +3,10 @@
 
 * INPUT STAGE
 XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest sink, 0.42 I
-XMin_p stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, 32 um2 of gate for matching
-XMin_n mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMin_p
+XMin_p_a stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, two W=2 fingers with 32 um2 of gate for matching
+XMin_p_b stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger 2 of XMin_p
+XMin_n_a mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMin_p
+XMin_n_b mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger 2 of XMin_n
 XMload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and strongly inverted for matching, longer slows t_hi past 0.35 us
 XMload_o stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as diode
 

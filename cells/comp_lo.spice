@@ -3,8 +3,18 @@
 * INPUT STAGE
 XMtail_a tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two narrow copies, 0.42 I
 XMtail_b tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two narrow copies, 0.42 I
-XMin_p stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ standard Vt for matching, wide for tail headroom at 1.5 V, 0 C
-XMin_n mirror inn tail tail sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as XMin_p
+XMin_p_a stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard Vt for matching, 30 um in six fingers for tail headroom at 1.5 V, 0 C
+XMin_p_b stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of XMin_p
+XMin_p_c stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of XMin_p
+XMin_p_d stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 4 of XMin_p
+XMin_p_e stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 5 of XMin_p
+XMin_p_f stage1 inp tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 6 of XMin_p
+XMin_n_a mirror inn tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XMin_p
+XMin_n_b mirror inn tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of XMin_n
+XMin_n_c mirror inn tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of XMin_n
+XMin_n_d mirror inn tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 4 of XMin_n
+XMin_n_e mirror inn tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 5 of XMin_n
+XMin_n_f mirror inn tail tail sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 6 of XMin_n
 
 * MIRROR LOAD
 * Each load is two devices in series, a 0.42/20 standard-Vt device in strong

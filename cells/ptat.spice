@@ -17,8 +17,10 @@ xr1b r1x r1y vss sky130_fd_pr__res_high_po_0p35 l=90.4 $ same segment as xr1a
 xr1c r1y r1z vss sky130_fd_pr__res_high_po_0p35 l=90.4 $ same segment as xr1a
 xr1d r1z e2 vss sky130_fd_pr__res_high_po_0p35 l=90.4 $ same segment as xr1a
 
-xma a gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as every copy of I
-xmb b gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as every copy of I
+xma_a a gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit as two W=2 fingers, drawn like every copy of I
+xma_b a gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger 2 of xma
+xmb_a b gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit as two W=2 fingers, drawn like every copy of I
+xmb_b b gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger 2 of xmb
 
 * OTA
 * B drives the diode side of the mirror, so ota_out rises when B is above A
