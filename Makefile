@@ -4,7 +4,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 RTL := rtl/runrc_cal.sv
 
-.PHONY: all rtl model ladder layout layout_plot flow test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc
+.PHONY: all rtl model ladder layout layout_plot flow test unit signoff demo pending clean crossings crossing-runs crossings-doc mismatch-record drift-record model-params records-doc drawn-gap
 
 all: rtl model layout flow
 
@@ -141,6 +141,15 @@ drift-record: rtl layout
 	tclsh tools/records.tcl stamp build/records/drift
 	tclsh tools/records.tcl run build/records/drift/run $(RECORDS) drift tt,ss_cold $(CORES) "$(SAMPLES)"
 	$(MAKE) --no-print-directory records-doc
+
+# The whole circuit at code 32 with the core as schematic and as drawn, at the
+# three corners, through the model bench (doc/drawn_gap.md).
+drawn-gap: rtl model layout
+	rm -rf build/records/gap
+	tclsh tools/records.tcl stamp build/records/gap
+	tclsh tools/records.tcl run build/records/gap/schematic signoff/runrc.toml "model --schematic" tt,ss_cold,ff_hot $(CORES) ""
+	tclsh tools/records.tcl run build/records/gap/extracted signoff/runrc.toml model tt,ss_cold,ff_hot $(CORES) ""
+	tclsh tools/records.tcl gap doc/drawn_gap.md build/records/gap/schematic build/records/gap/extracted
 
 # Parameter files of the model at the three corners, committed.
 MODEL_CORNERS := tt ss_cold ff_hot

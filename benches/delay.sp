@@ -17,7 +17,8 @@ Vsense vdd vdd_core 0
 * is smallest. The capacitors stand for the other gates on each line.
 Bbias_p vbp 0 I = min(time/2u, 1) * (temper < 13 ? 120n : (temper > 48 ? 200n : 150n))
 Bbias_n vdd vbn I = min(time/2u, 1) * (temper < 13 ? 120n : (temper > 48 ? 200n : 150n))
-XMbias_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbias_p_a vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbias_p_b vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbias_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cvbp vbp vdd 1.5p
 Cvbn vbn 0 0.3p

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 
 # The code nearest 100 kHz is found at 27 C and 1.8 V on the corner's process
 # and frozen. Each temperature then gets one run with the supply stepped
-# from 1.5 to 1.8 to 1.98 V, eight periods measured at each level.
+# from 1.5 to 1.8 to 1.98 V, four periods measured at each level.
 bench::main {
     set folder [bench::setting SIGNOFF_DIR]
 
@@ -52,8 +52,10 @@ bench::main {
 
     # FROZEN CODE OVER TEMPERATURE AND SUPPLY
     set levels {1.5 1.8 1.98}
+    # A level holds 40 us of settling after its step and four periods near
+    # 100 kHz with the wait for their first rise.
     set settle 70e-6
-    set segment 145e-6
+    set segment 95e-6
     set profile "0 0 20u 1.5"
     set starts [list $settle]
     set ends [list [expr {$settle + $segment}]]
@@ -74,7 +76,7 @@ bench::main {
         bench::run_deck $name $deck
         foreach vdd $levels start $starts end $ends {
             set f [dict get [bench::measure frequency [file join $folder $name.txt] \
-                --vdd $vdd --after $start --before $end] f_khz]
+                --vdd $vdd --after $start --before $end --periods 4] f_khz]
             puts "f_${temp}c_[string map {. p} $vdd]v_khz = $f"
             lappend frequencies $f
             if {$temp == 27 && $vdd == 1.8} {set reference $f}

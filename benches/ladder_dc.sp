@@ -6,13 +6,8 @@ vsupply vdd 0 {vdd}
 vladder vdd vdd_ladder 0
 
 * PTAT BIAS
-* The bench current is phi_t ln 8 over a res_high_po copy of R1, so that it
-* follows temperature and the resistor corner as the real generator does.
-bptat ptat 0 v = 8.617333e-5 * (temper + 273.15) * 2.0794415
-vsense ptat r1_top 0
-xr1 r1_top 0 0 sky130_fd_pr__res_high_po w=0.35 l=360.1
-fbias vbp 0 vsense 1
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The generator itself sets vbp, so the taps sit where its current puts them.
+xptat vdd 0 vbp vbn ptat
 
 * CODE SEQUENCE
 * Code 0 until 100 us, code 63 until 200 us, code 0 until 300 us, then a
@@ -66,7 +61,7 @@ cwire_low vl_tap 0 10f
 
 .options method=gear reltol=1e-4
 .control
-save v(vdd) v(vh_tap) v(vl_tap) v(xdut.tap63) i(vladder) i(vsense)
+save v(vdd) v(vh_tap) v(vl_tap) v(xdut.tap63) i(vladder)
 tran 10n 2820u 0 1u
 
 * TAP LAW
@@ -119,7 +114,7 @@ let bias = -1
 meas tran supply find v(vdd) at=2819u
 meas tran vl_v find v(vl_tap) at=2819u
 meas tran top find v(xdut.tap63) at=2819u
-meas tran bias find i(vsense) at=2819u
+meas tran bias find i(vladder) at=2819u
 if supply < 0 or vl_v < 0 or top < 0 or bias < 0
   let failed = failed + 1
 end
@@ -169,8 +164,8 @@ if count_down / (10 * tolerance_down) > count_error_steps
   let count_error_steps = count_down / (10 * tolerance_down)
 end
 let idd_ladder_na = 1e9 * mean(current)
-let i_bias_na = 1e9 * bias
-print r2_min_mohm r2_max_mohm step_min_pct step_max_pct vl_v top_headroom_v settle_us settle_up_us settle_down_us count_error_steps idd_ladder_na i_bias_na
+let i_unit_na = 1e9 * bias
+print r2_min_mohm r2_max_mohm step_min_pct step_max_pct vl_v top_headroom_v settle_us settle_up_us settle_down_us count_error_steps idd_ladder_na i_unit_na
 
 * TREE ERROR
 * Worst DC difference between vh_tap and the selected tap over all 64 codes,

@@ -7,7 +7,8 @@ ptat loop gain, broken at the OTA output
 .include $ROOT/benches/bias_loads.sp
 
 .subckt vbp_load vdd vss vbp vbn sense
-xsense sense vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense_a sense vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_b sense vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xblocks vdd vss vbp vbn bias_loads
 .ends vbp_load
 

@@ -30,16 +30,22 @@ Xosc_load clk_out vss vss vdd vdd osc_in sky130_fd_sc_hd__buf_1
 .control
 save vdd clk_out i(Vsupply)
 
-* Four whole periods after the eighth, because the logic's 3,400 idle
-* transistors make each step of this run about twenty times as costly.
-tran 50n 180u 0 50n
+* The same 10 ns step as every whole-circuit bench, because a longer one lets
+* the latch take a spurious flip. The logic's 3,400 idle transistors make each
+* step about twenty times as costly, so the current is averaged over two whole
+* periods from the fourth rise, once ptat and the followers have settled.
+tran 10n 95u 0 10n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran t_first when v(clk_out)=$&half rise=8
-meas tran t_last when v(clk_out)=$&half rise=12
+meas tran t_first when v(clk_out)=$&half rise=4
+meas tran t_last when v(clk_out)=$&half rise=6
 meas tran i_mean avg i(Vsupply) from=t_first to=t_last
 let idd_ua = -i_mean * 1e6
-let f_khz = 4 / (t_last - t_first) / 1e3
+let f_khz = 2 / (t_last - t_first) / 1e3
 echo "idd_ua = $&idd_ua"
 echo "f_khz = $&f_khz"
+let osc = v(clk_out)
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt osc
 .endc
 .end

@@ -31,8 +31,8 @@ xm4 ota_out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest sink, 65 nA
 
 * VBN LEG
-xmn vbn gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias leg for the sinks, outside the matched group
-xmd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference diode for every sink
+xmn vbn gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit's current, outside the matched group
+xmd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half width for half the current, so vbn and every sink stay put
 
 * START-UP
 * The MIM cap couples start to vdd, so the pull-down holds vbp low from the
@@ -51,7 +51,7 @@ xmu5 su4 vbn su5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42
 xmu6 su5 vbn su6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xmu1
 xmu7 su6 vbn su7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xmu1
 xmu8 su7 vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xmu1
-xms start vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ current sense, copy of the vbn diode
+xms start vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ current sense, twice the vbn diode for a firm pull on start
 xmk gate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down on vbp
 
 .ends ptat_loop

@@ -205,6 +205,34 @@ class StartFile(unittest.TestCase):
         self.assertIn("within 2%", result.stderr)
 
 
+class FrequencyFile(unittest.TestCase):
+
+    def run_frequency(self, time, osc, *args):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.txt")
+            write_table(path, ["time", "osc"], [time, osc])
+            return run_script("frequency", path, "--vdd", "1.8", *args)
+
+    def test_two_periods_of_a_known_clock(self):
+        time, osc = square(90e3, 60e-6, start=20e-6)
+        result = self.run_frequency(time, osc, "--after", "25e-6", "--periods", "2")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(float(result.stdout.split(" = ")[1]), 90.0, delta=0.05)
+
+    def test_more_periods_than_the_run_holds_fail(self):
+        time, osc = square(90e3, 60e-6, start=20e-6)
+        result = self.run_frequency(time, osc, "--after", "25e-6", "--periods", "4")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("4 needed", result.stderr)
+
+    def test_runt_after_the_start_fails(self):
+        time, osc = square(90e3, 60e-6, start=20e-6)
+        osc = np.where((time > 40.2e-6) & (time < 40.6e-6), 1.8, osc)
+        result = self.run_frequency(time, osc, "--after", "25e-6", "--periods", "2")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("runt", result.stderr)
+
+
 class PeriodsFile(unittest.TestCase):
 
     def test_each_period_is_listed(self):

@@ -248,7 +248,7 @@ def frequency(args):
     table = read_table(args.file)
     rises = crossings(table["time"], column(table, "osc", args.file), args.vdd / 2.0)
     check_runts(table["time"], table["osc"], args.vdd / 2.0, args.after, min(args.before, table["time"][-1]))
-    print(f"f_khz = {mean_frequency(rises, args.after, end=args.before) / 1e3:.5f}")
+    print(f"f_khz = {mean_frequency(rises, args.after, count=args.periods, end=args.before) / 1e3:.5f}")
 
 
 def periods(args):
@@ -296,11 +296,12 @@ def main(argv=None):
     one.add_argument("--periods", type=int, default=1, help="whole periods averaged at the end of each slot")
     one.set_defaults(run=cover)
 
-    one = commands.add_parser("frequency", help="mean frequency over eight periods after a time")
+    one = commands.add_parser("frequency", help="mean frequency over whole periods after a time")
     one.add_argument("file")
     one.add_argument("--vdd", type=float, required=True)
     one.add_argument("--after", type=float, required=True, help="seconds")
     one.add_argument("--before", type=float, default=math.inf, help="seconds")
+    one.add_argument("--periods", type=int, default=STEADY_PERIODS, help="whole periods averaged")
     one.set_defaults(run=frequency)
 
     one = commands.add_parser("periods", help="start and frequency in kHz of every whole period")

@@ -37,10 +37,13 @@ set steps_per_length 4
 # at 70 C, and a lone pfet when every such tap stays over p_bottom at 0 C. The
 # limits are where one lvt device of the sizes below reaches about 0.3
 # MOhm (nfet, ff, 70 C, 1.5 V) and 0.6 MOhm (pfet with its n-well on vdd,
-# ss, 0 C, 1.98 V). The taps follow I = 150 nA T/300 K.
+# ss, 0 C, 1.98 V). The taps follow the unit's current in proportion to the
+# absolute temperature, from 149.3 nA at 27 C (ladder_dc at tt, ptat and the
+# ladder unit both written as two W=2 fingers), since R_b, R2 and R1 share
+# one sheet and its temperature coefficient.
 set n_top 0.95
 set p_bottom 0.70
-set amps_per_kelvin [expr {150e-9 / 300.0}]
+set amps_per_kelvin [expr {149.3e-9 / 300.15}]
 
 proc weff {w} {
     set narrow [expr {$w < 0.69 ? 0.69 - $w : 0.0}]
