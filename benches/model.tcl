@@ -159,12 +159,16 @@ proc model::swings {header} {
 proc model::ramp {name header {extra ""}} {
     variable settle
     set events {up_low up_high chg_fall down_high down_low chg_rise vl_up vh_up vh_down vl_down}
+    set kicks {}
+    foreach decision {hi lo} {
+        foreach net {vh vl vbn} {lappend kicks ${net}_mid_$decision ${net}_max_$decision ${net}_min_$decision}
+    }
     set deck "runrc model, ramp slopes and crossing delays at code 32\n$header\n"
     append deck [blocks [bench::trim_inputs {{0 32}}] ramp]
     if {$extra ne ""} {append deck "Cextra xcore.vc vss $extra\n"}
     # Two cycles of the widened swing, about 17 us each at ss_cold, fit.
     set stop [expr {$settle + 45e-6}]
-    append deck "\n.control\nsave v(xcore.vc) v(vh) v(vl) v(mchg) v(vdd)\n"
+    append deck "\n.control\nsave v(xcore.vc) v(vh) v(vl) v(vbn) v(mchg) v(vdd)\n"
     append deck "tran 10n [format %.6e $stop] 0 10n\n"
     append deck "let half = v(vdd)\[length(v(vdd)) - 1\] / 2\n"
     foreach event $events {append deck "let $event = -1\n"}
@@ -178,11 +182,25 @@ proc model::ramp {name header {extra ""}} {
     append deck "meas tran vh_up find v(vh) at=\$&up_high\n"
     append deck "meas tran vh_down find v(vh) at=\$&down_high\n"
     append deck "meas tran vl_down find v(vl) at=\$&down_low\n"
-    foreach event $events {append deck "echo \"$event = \$&$event\"\n"}
+
+    # KICK-BACK
+    # Each line's excursion from its value at mid-ramp until 1 us after the
+    # latch has turned, around comp_hi's decision and around comp_lo's.
+    foreach event $kicks {append deck "let $event = -1\n"}
+    append deck "let mid_hi = (up_low + up_high) / 2\nlet end_hi = chg_fall + 1u\n"
+    append deck "let mid_lo = (down_high + down_low) / 2\nlet end_lo = chg_rise + 1u\n"
+    foreach decision {hi lo} {
+        foreach net {vh vl vbn} {
+            append deck "meas tran ${net}_mid_$decision find v($net) at=\$&mid_$decision\n"
+            append deck "meas tran ${net}_max_$decision max v($net) from=\$&mid_$decision to=\$&end_$decision\n"
+            append deck "meas tran ${net}_min_$decision min v($net) from=\$&mid_$decision to=\$&end_$decision\n"
+        }
+    }
+    foreach event [concat $events $kicks] {append deck "echo \"$event = \$&$event\"\n"}
     append deck ".endc\n.end\n"
     set log [bench::run_deck $name $deck]
 
-    set values [figures $log $events]
+    set values [figures $log [concat $events $kicks]]
     dict with values {}
     if {!($up_low < $up_high && $up_high < $chg_fall && $up_high < $down_high && $down_high < $down_low && $down_low < $chg_rise)} {
         error "the crossings in $log are out of order"
@@ -192,7 +210,13 @@ proc model::ramp {name header {extra ""}} {
         slope_down [expr {($vh_down - $vl_down) / ($down_low - $down_high)}] \
         t_hi [expr {$chg_fall - $up_high}] \
         t_lo [expr {$chg_rise - $down_low}] \
-        swing [expr {0.5 * ($vh_up - $vl_up + $vh_down - $vl_down)}]]
+        swing [expr {0.5 * ($vh_up - $vl_up + $vh_down - $vl_down)}] \
+        kick_vh_hi [expr {max($vh_max_hi - $vh_mid_hi, $vh_mid_hi - $vh_min_hi)}] \
+        kick_vl_hi [expr {max($vl_max_hi - $vl_mid_hi, $vl_mid_hi - $vl_min_hi)}] \
+        kick_vh_lo [expr {max($vh_max_lo - $vh_mid_lo, $vh_mid_lo - $vh_min_lo)}] \
+        kick_vl_lo [expr {max($vl_max_lo - $vl_mid_lo, $vl_mid_lo - $vl_min_lo)}] \
+        kick_vbn_hi [expr {$vbn_max_hi - $vbn_min_hi}] \
+        kick_vbn_lo [expr {$vbn_max_lo - $vbn_min_lo}]]
 }
 
 # PARAMETERS
@@ -280,6 +304,9 @@ bench::main {
         puts [format "t_lo_us = %.4f" [expr {$t_lo * 1e6}]]
         puts [format "swing_v = %.5f" $swing]
         puts [format "balance_pct = %.3f" [expr {abs($slope_up / $slope_down - 1.0) * 100}]]
+        foreach name {kick_vh_hi kick_vl_hi kick_vh_lo kick_vl_lo kick_vbn_hi kick_vbn_lo} {
+            puts [format "%s_mv = %.3f" $name [expr {[set $name] * 1e3}]]
+        }
         exit 0
     }
     set coefficients_wanted [expr {"--coefficients" in $argv}]
