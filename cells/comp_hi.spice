@@ -7,8 +7,15 @@ XMin_p_a stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58
 XMin_p_b stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger 2 of XMin_p
 XMin_n_a mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMin_p
 XMin_n_b mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger 2 of XMin_n
-XMload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and strongly inverted for matching, longer slows t_hi past 0.35 us
-XMload_o stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as diode
+
+* MIRROR LOAD
+* Each load is two L=7 halves in series, 14 um of channel in all, so that the
+* two loads can be drawn as a common centroid. Halves in parallel would need
+* L=28, and the lvt models have no bin at W=0.42 beyond L=20.
+XMload_d mirror mirror load_d_mid vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lower half of the diode, 14 um in all for strong inversion and matching, longer slows t_hi past 0.35 us
+XMload_d_top load_d_mid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ upper half of the diode
+XMload_o stage1 mirror load_o_mid vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMload_d
+XMload_o_top load_o_mid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMload_d_top
 
 * GAIN STAGE
 XMgain stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate on stage1, its offset divides by the first stage's gain

@@ -156,16 +156,12 @@ proc device_cell {generator args} {
     return $made($key)
 }
 
-# Fingers of one device get numbered instance names.
+# Every device of the cell files is one placed cell, named after its key.
 array set used {}
 proc place {cell orientation x y name} {
     global used
-    if {[info exists used($name)]} {
-        incr used($name)
-        set name ${name}_$used($name)
-    } else {
-        set used($name) 1
-    }
+    if {[info exists used($name)]} {error "$name is drawn twice"}
+    set used($name) 1
     box values 0 0 0 0
     getcell $cell $orientation child 0 0 parent [um $x] [um $y]
     identify $name
@@ -174,26 +170,44 @@ proc place {cell orientation x y name} {
 # A MOS turned a quarter clockwise: the gate runs across, one diffusion
 # terminal lies on top, the other at the bottom and the gate contact at the
 # right, so every terminal leaves straight up or down. xc is the middle of
-# the channel width.
+# the channel width. An upright MOS keeps the generator's orientation for a
+# short wide device: its left terminal leaves up, its right one down and its
+# gate contact lies below.
 set gate_gap(n) 0.16
 set gate_gap(p) 0.205
 set well_offset(n) -0.155
 set well_offset(p) -0.18
 
-proc mos_place {name model w l xc yc} {
+proc mos_place {name model w l xc yc {upright 0}} {
     global well_offset
     set type [string index $model 0]
-    set cell [device_cell $model w $w l $l nf 1 guard 0 topc 1 botc 0]
-    place $cell 90 [expr {$xc - $well_offset($type)}] $yc $name
+    if {$upright} {
+        set cell [device_cell $model w $w l $l nf 1 guard 0 topc 0 botc 1]
+        place $cell 0 $xc [expr {$yc + $well_offset($type)}] $name
+    } else {
+        set cell [device_cell $model w $w l $l nf 1 guard 0 topc 1 botc 0]
+        place $cell 90 [expr {$xc - $well_offset($type)}] $yc $name
+    }
 }
 
-proc mos_terminals {model w l xc yc} {
+# The lower terminal of an upright MOS leaves 0.095 um outside its strip, to
+# clear the gate contact's metal beside it. A flipped one takes the right
+# strip up and the left one down.
+proc mos_terminals {model w l xc yc {upright 0} {flip 0}} {
     global gate_gap
     set type [string index $model 0]
+    set reach [expr {$gate_gap($type) + 0.115}]
+    if {$upright} {
+        set side [expr {$flip ? -1 : 1}]
+        return [dict create \
+            top [list [expr {$xc - $side * ($l / 2.0 + 0.145)}] [expr {$yc + $w / 2.0 - 0.3}]] \
+            bottom [list [expr {$xc + $side * ($l / 2.0 + 0.24)}] [expr {$yc - $w / 2.0 + 0.3}]] \
+            gate [list $xc [expr {$yc - $w / 2.0 - $reach}]]]
+    }
     return [dict create \
         top [list $xc [expr {$yc + $l / 2.0 + 0.145}]] \
         bottom [list $xc [expr {$yc - $l / 2.0 - 0.145}]] \
-        gate [list [expr {$xc + $w / 2.0 + $gate_gap($type) + 0.115}] $yc]]
+        gate [list [expr {$xc + $w / 2.0 + $reach}] $yc]]
 }
 
 # CHANNELS
@@ -272,9 +286,12 @@ proc draw_channel {channel} {
             lappend spine($net/ys) $track
         }
         if {[info exists link($net)] && $channel in $link(/channels)} {
-            lappend xs $link($net)
             via2 $link($net) $track
             lappend link($net/ys) $track
+            foreach x $xs {
+                if {abs($x - $link($net)) < 0.6} {rect m2 $x [expr {$track - 0.2}] $link($net) [expr {$track + 0.2}]}
+            }
+            lappend xs $link($net)
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
@@ -291,22 +308,34 @@ proc draw_channel {channel} {
 }
 
 # ROWS
-# Items are placed left to right: {mos KEY d|s FINGERS OPTIONS}, whose named
+# Items are placed left to right: {mos KEY d|s OPTIONS}, whose named
 # terminal goes up; {dummy MODEL W L NET NAME OPTIONS}; {ntap [NET
 # [CHANNEL]]}, {ptap} or {gap UM}. Terminals go to the row's above and below
 # channels unless OPTIONS name another for top, bottom or gate. Other
-# options: tied joins a dummy's bottom and gate to its top, diode joins a
-# gate to the terminal on its own net, and follow joins a gate to the last
-# diode's gate in metal 1 across the channel. A row is centred on edge, or
-# stands on it (bottom) or hangs from it (top). Each run of p items on one
-# body shares one n-well; a body other than vdd gets its own well.
-proc item_half {item} {
+# options: upright draws the device unturned and flip swaps its sides, tied
+# joins a dummy's bottom and gate to its top, diode joins a gate to the
+# terminal on its own net, and follow joins a gate to the last diode's gate
+# in metal 1 across the row. A row is centred on edge, or stands on it
+# (bottom) or hangs from it (top). Each run of p items on one body shares one
+# n-well; a body other than vdd gets its own well.
+proc item_size {item} {
     switch [lindex $item 0] {
-        mos {return [expr {[dict get [mos [lindex $item 1]] l] / 2.0 + 0.5}]}
-        dummy {return [expr {[lindex $item 3] / 2.0 + 0.5}]}
+        mos {
+            set info [mos [lindex $item 1]]
+            set w [dict get $info w]
+            set l [dict get $info l]
+            set options [lindex $item 3]
+        }
+        dummy {lassign $item - - w l - - options}
+        default {return {0.5 0.0}}
     }
-    return 0.0
+    if {[dict exists $options upright]} {
+        return [list [expr {$l + 0.2}] [expr {$w / 2.0 + 0.5}]]
+    }
+    return [list $w [expr {$l / 2.0 + 0.5}]]
 }
+
+proc item_half {item} {return [lindex [item_size $item] 1]}
 
 proc item_body {item} {
     switch [lindex $item 0] {
@@ -344,7 +373,7 @@ proc row {above below x edge items {align center}} {
         set options {}
         switch $kind {
             mos {
-                lassign $item - key top_terminal fingers options
+                lassign $item - key top_terminal options
                 set info [mos $key]
                 set name [string map {/ _} $key]
                 set model [dict get $info model]
@@ -352,29 +381,27 @@ proc row {above below x edge items {align center}} {
                 set l [dict get $info l]
                 set bottom_terminal [expr {$top_terminal eq "d" ? "s" : "d"}]
                 set nets [list [dict get $info $top_terminal] [dict get $info $bottom_terminal] [dict get $info g]]
-                if {$fingers eq ""} {set fingers 1}
-                set w [expr {$w / $fingers}]
             }
             dummy {
                 lassign $item - model w l net name options
                 set nets [list $net $net $net]
-                set fingers 1
             }
             ntap - ptap {
                 set model [expr {$kind eq "ntap" ? "p" : "n"}]
                 lassign $item - net channel
                 if {$net eq ""} {set net [expr {$kind eq "ntap" ? "vdd" : "vss"}]}
                 if {$channel eq ""} {set channel $above}
-                set w 0.5
             }
         }
+        lassign [item_size $item] span half
+        set upright [dict exists $options upright]
         set body [item_body $item]
         set type [string index $model 0]
         set well [expr {$type eq "p" ? "p $body" : "n"}]
         if {$previous ne "" && $previous ne $well} {
             set x [expr {$x + ($type eq "p" && [string index $previous 0] eq "p" ? 2.2 : 1.5)}]
         }
-        set x [expr {$x + $w / 2.0 + 0.4}]
+        set x [expr {$x + $span / 2.0 + 0.4}]
         if {$kind in {ntap ptap}} {
             set half [expr {$align eq "center" ? $row_half : $body_half($body)}]
             set yc [expr {$align eq "center" ? $edge : $edge + $sign * $half}]
@@ -383,10 +410,9 @@ proc row {above below x edge items {align center}} {
             set left [expr {$x - 0.6}]
             set right [expr {$x + 0.6}]
         } else {
-            set half [expr {$l / 2.0 + 0.5}]
             set yc [expr {$align eq "center" ? $edge : $edge + $sign * $half}]
-            mos_place $name $model $w $l $x $yc
-            set ends [mos_terminals $model $w $l $x $yc]
+            mos_place $name $model $w $l $x $yc $upright
+            set ends [mos_terminals $model $w $l $x $yc $upright [dict exists $options flip]]
             set route [dict create top $above bottom $below gate $below]
             foreach {option value} $options {
                 if {$option in {top bottom gate}} {
@@ -394,7 +420,12 @@ proc row {above below x edge items {align center}} {
                 }
             }
             lassign [dict get $ends gate] xg
-            if {[dict exists $options tied]} {
+            if {[dict exists $options tied] && $upright} {
+                set strip [expr {$l / 2.0 + 0.26}]
+                rect m1 [expr {$x - $strip}] [expr {$yc + $w / 2.0 - 0.2}] [expr {$x + $strip}] [expr {$yc + $w / 2.0 + 0.1}]
+                rect m1 [expr {$x - $strip}] [expr {$yc - $w / 2.0 - 0.435}] [expr {$x - $l / 2.0 + 0.1}] [expr {$yc - $w / 2.0 + 0.1}]
+                connect [dict get $route top] [lindex $nets 0] {*}[dict get $ends top]
+            } elseif {[dict exists $options tied]} {
                 lassign [dict get $ends bottom] xb yb
                 wire1 $xg $yb $yc
                 rect m1 $xb [expr {$yb - 0.115}] $xg [expr {$yb + 0.115}]
@@ -416,8 +447,8 @@ proc row {above below x edge items {align center}} {
                     connect [dict get $route gate] [lindex $nets 2] {*}[dict get $ends gate]
                 }
             }
-            set left [expr {$x - $w / 2.0 - 0.35}]
-            set right [expr {$x + $w / 2.0 + 0.7}]
+            set left [expr {$x - $span / 2.0 - 0.35}]
+            set right [expr {$x + $span / 2.0 + 0.7}]
         }
         if {$well ne $previous && $run ne ""} {
             lappend wells $run
@@ -429,7 +460,7 @@ proc row {above below x edge items {align center}} {
             lset run 2 [expr {max([lindex $run 2], $half)}]
         }
         set previous $well
-        set x [expr {$x + $w / 2.0 + 1.0}]
+        set x [expr {$x + $span / 2.0 + ($upright ? 0.4 : 1.0)}]
     }
     if {$run ne ""} {lappend wells $run}
     foreach well $wells {
@@ -446,44 +477,57 @@ proc row {above below x edge items {align center}} {
     return $x
 }
 
-# A matched pair or mirror in common centroid: each device split into
-# fingers as A B B A, repeated for wide devices, or A B where a finger would
-# fall under the kit's narrowest width, with a dummy finger at each end.
-# middle is an item put between the two B fingers of each group, for a well
-# or substrate tie, and where there are several groups also between them and
-# at both ends.
-proc centroid {key_a key_b top dummy_net {options {}} {dummy_options {}} {middle {}}} {
-    set a [mos $key_a]
+# A matched pair or mirror in common centroid with a dummy at each end. Each
+# side lists devices of one size, drawn two at a time as A B B A groups, or
+# as A B for a single device. A load of two series halves is one side of a
+# single group, so its stack takes both ends or both middle places. top
+# gives the terminal that goes up for the first and the second device of a
+# group. middle is a well or substrate tie, put between the two B devices of
+# a single group, or between several groups. A diode in options goes to the
+# first A device, and every other gate follows it. Upright devices of several
+# groups alternate sides, so that neighbours face each other with their
+# sources or with their drains, and each device has both orientations.
+proc flipped {item} {
+    set options [lindex $item 3]
+    if {[dict exists $options upright]} {lset item 3 [dict replace $options flip 1]}
+    return $item
+}
+
+proc centroid {keys_a keys_b top dummy_net {options {}} {dummy_options {}} {middle {}}} {
+    if {[llength $keys_a] != [llength $keys_b]} {error "$keys_a and $keys_b differ in count"}
+    set a [mos [lindex $keys_a 0]]
     set model [dict get $a model]
     set w [dict get $a w]
     set l [dict get $a l]
-    # Wide devices take more A B B A groups, so that no finger is wider than
-    # 5 um and every p diffusion stays within 15 um of its well tie (LU.3).
-    set groups [expr {$w >= 0.84 ? int(ceil($w / 10.0)) : 0}]
-    set fingers [expr {$groups ? 2 * $groups : 1}]
-    set finger_w [expr {$w / $fingers}]
-    set a_options $options
-    set b_options $options
+    set follow_options $options
     if {[dict exists $options diode]} {
-        set b_options [dict remove $options diode]
-        dict set b_options follow 1
+        set follow_options [dict remove $options diode]
+        dict set follow_options follow 1
     }
-    set a_item [list mos $key_a $top $fingers $a_options]
-    set b_item [list mos $key_b $top $fingers $b_options]
+    set items {}
+    set index 0
+    foreach key_a $keys_a key_b $keys_b {
+        set top_terminal [lindex $top [expr {$index % [llength $top]}]]
+        dict set items $key_a [list mos $key_a $top_terminal [expr {$index ? $follow_options : $options}]]
+        dict set items $key_b [list mos $key_b $top_terminal $follow_options]
+        incr index
+    }
     set inner [expr {$middle eq "" ? {} : [list $middle]}]
-    if {$groups} {
-        set order {}
-        for {set group 0} {$group < $groups} {incr group} {
-            if {$groups > 1} {lappend order {*}$inner}
-            lappend order $a_item $b_item {*}$inner $b_item $a_item
+    set groups [expr {[llength $keys_a] / 2}]
+    set order {}
+    foreach {a1 a2} $keys_a {b1 b2} $keys_b {
+        if {$a2 eq ""} {
+            lappend order [dict get $items $a1] [dict get $items $b1]
+        } elseif {$groups == 1} {
+            lappend order [dict get $items $a1] [dict get $items $b1] {*}$inner [dict get $items $b2] [dict get $items $a2]
+        } else {
+            if {$order ne ""} {lappend order {*}$inner}
+            lappend order [dict get $items $a1] [flipped [dict get $items $b1]] [dict get $items $b2] [flipped [dict get $items $a2]]
         }
-        if {$groups > 1} {lappend order {*}$inner}
-    } else {
-        set order [list $a_item $b_item]
     }
-    set name [string map {/ _} $key_a]
-    return [list [list dummy $model $finger_w $l $dummy_net ${name}_dummy_left $dummy_options] {*}$order \
-        [list dummy $model $finger_w $l $dummy_net ${name}_dummy_right $dummy_options]]
+    set name [string map {/ _} [lindex $keys_a 0]]
+    return [list [list dummy $model $w $l $dummy_net ${name}_dummy_left $dummy_options] {*}$order \
+        [list dummy $model $w $l $dummy_net ${name}_dummy_right $dummy_options]]
 }
 
 # RESISTOR ARRAY
@@ -515,7 +559,7 @@ set index 0
 foreach strip $strips {
     lassign $strip name length
     set cell [device_cell res_high_po_0p69 w 0.69 l $length guard 0]
-    place $cell 0 [expr {$index * $pitch}] [expr {$length / 2.0 + 2.28}] r_$name
+    place $cell 0 [expr {$index * $pitch}] [expr {$length / 2.0 + 2.28}] ladder_$name
     incr index
 }
 set strip_count $index
@@ -690,18 +734,16 @@ set rows_limit [expr {$x_vss_column - 2.0}]
 # The unit copies of I in one common-centroid line: ladder unit, reference,
 # charge and hold units mirrored about the quarter hold unit. The NMOS mirror
 # follows in its own centroid.
-set unit [mos ladder/xunit]
-set unit_finger [expr {[dict get $unit w] / 2.0}]
-set unit_l [dict get $unit l]
-set pmos_units [list \
-    [list dummy [dict get $unit model] $unit_finger $unit_l vdd unit_dummy_left] \
-    [list mos ladder/xunit s 2] [list mos ramp/XMref s 2] [list mos ramp/XMup s 2] [list mos ramp/XMhold s 2] \
-    {ntap} [list mos ramp/XMhold_quarter s 1] {ntap} \
-    [list mos ramp/XMhold s 2] [list mos ramp/XMup s 2] [list mos ramp/XMref s 2] [list mos ladder/xunit s 2] \
-    [list dummy [dict get $unit model] $unit_finger $unit_l vdd unit_dummy_right]]
+set unit [mos ladder/xunit_a]
+set unit_dummy [list dummy [dict get $unit model] [dict get $unit w] [dict get $unit l] vdd]
+set pmos_units [list [list {*}$unit_dummy unit_dummy_left]]
+foreach key {ladder/xunit_a ramp/XMref_a ramp/XMup_a ramp/XMhold_a} {lappend pmos_units [list mos $key s]}
+lappend pmos_units {ntap} {mos ramp/XMhold_quarter s} {ntap}
+foreach key {ramp/XMhold_b ramp/XMup_b ramp/XMref_b ladder/xunit_b} {lappend pmos_units [list mos $key s]}
+lappend pmos_units [list {*}$unit_dummy unit_dummy_right]
 
 set row_a [list {ntap} {*}$pmos_units {mos ramp/XMref_switch d} {ntap} {gap 1.0} \
-    {ptap} {*}[centroid ramp/XMref_diode ramp/XMdown s vss] {ptap}]
+    {ptap} {*}[centroid {ramp/XMref_diode_a ramp/XMref_diode_b} {ramp/XMdown_a ramp/XMdown_b} s vss] {ptap}]
 
 set y -1.4
 set y [channel above_a $y {vdd vss vbn_ramp}]
@@ -715,55 +757,58 @@ if {$end > $rows_limit} {error "the matched row ends at $end um, past $rows_limi
 # One compact cluster above the short code steps: p sections standing on the
 # middle channel and n sections hanging from it, so that the inner nets of
 # both comparators need short stubs only. The ramp switches sit at the left
-# end beside the MIM, then comp_hi, then comp_lo, whose input pair has a well
-# of its own on the tail with a tail track right above it.
+# end beside the MIM, then comp_hi, then comp_lo. comp_lo's pair stands
+# upright in a well of its own on the tail, with a tail track right above it,
+# and its loads, clamp and clamp bias hang right under it.
 set cluster_x [expr {($bottom_count + $base_count) * $pitch + 1.5}]
 set cluster_width 330.0
 
-set hi_p [list \
-    {ntap} {mos ramp/XMup_vc s} {mos ramp/XMup_dump s} {gap 9.3} {ntap} \
-    {*}[centroid comp_hi/XMload_d comp_hi/XMload_o s vdd {diode 1}] \
-    {mos comp_hi/XMgain s} {ntap} {gap 11.0} {mos comp_hi/XMlimit_p d 1 {gate above}} {mos comp_hi/XMinv1_p s} {mos comp_hi/XMinv2_p s} {ntap}]
+proc keys {block names} {return [lmap name $names {string cat $block / $name}]}
 
+set hi_p [list \
+    {ntap} {mos ramp/XMup_vc s} {mos ramp/XMup_dump s} {gap 10.3} {ntap} \
+    {*}[centroid [keys comp_hi {XMload_d XMload_d_top}] [keys comp_hi {XMload_o XMload_o_top}] {s d} vdd {diode 1}] \
+    {mos comp_hi/XMgain s} {ntap} {gap 11.0} {mos comp_hi/XMlimit_p d {gate above}} {mos comp_hi/XMinv1_p s} {mos comp_hi/XMinv2_p s} {ntap}]
+
+set lo_pair [centroid [keys comp_lo {XMin_n_a XMin_n_b XMin_n_c XMin_n_d XMin_n_e XMin_n_f}] \
+    [keys comp_lo {XMin_p_a XMin_p_b XMin_p_c XMin_p_d XMin_p_e XMin_p_f}] s lo_tail \
+    {top lo_tail_c upright 1} {top lo_tail_c tied 1 upright 1} {ntap lo_tail lo_tail_c}]
 set lo_p [list \
-    {ntap lo_tail lo_tail_c} \
-    {*}[centroid comp_lo/XMin_n comp_lo/XMin_p s lo_tail {top lo_tail_c} {top lo_tail_c tied 1} {ntap lo_tail lo_tail_c}] \
-    {ntap lo_tail lo_tail_c} \
-    {ntap} {mos comp_lo/XMsource s} {mos comp_lo/XMinv_p s} \
-    {mos comp_lo/XMtail_a s 1 {bottom lo_tail_c}} {mos comp_lo/XMtail_b s 1 {bottom lo_tail_c}} \
-    {mos comp_lo/XMbias_a d} {mos comp_lo/XMbias_b s} {ntap}]
+    {*}$lo_pair {ntap} {mos comp_lo/XMtail_a s {bottom lo_tail_c}} {mos comp_lo/XMtail_b s {bottom lo_tail_c}} \
+    {mos comp_lo/XMsource s} {mos comp_lo/XMinv_p s} {mos comp_lo/XMbias_a d} {mos comp_lo/XMbias_b s} {ntap}]
 
 set hi_n [list \
-    {ptap} {mos ramp/XMdown_vc d 1 {gate above}} {mos ramp/XMdown_dump d 1 {gate above}} {mos ramp/XMdump d 1 {gate above}} \
-    {mos comp_hi/XMtail s} {*}[centroid comp_hi/XMin_n comp_hi/XMin_p d vss {gate above} {} {ptap}] \
-    {mos comp_hi/XMsink_a d} {mos comp_hi/XMsink_b s} {mos comp_hi/XMinv1_n d 1 {gate above}} {mos comp_hi/XMinv2_n d 1 {gate above}} {ptap}]
+    {ptap} {mos ramp/XMdown_vc d {gate above}} {mos ramp/XMdown_dump d {gate above}} {mos ramp/XMdump d {gate above}} \
+    {mos comp_hi/XMtail s} {*}[centroid [keys comp_hi {XMin_n_a XMin_n_b}] [keys comp_hi {XMin_p_a XMin_p_b}] d vss {gate above} {} {ptap}] \
+    {mos comp_hi/XMsink_a d} {mos comp_hi/XMsink_b s} {mos comp_hi/XMinv1_n d {gate above}} {mos comp_hi/XMinv2_n d {gate above}} {ptap}]
 
 set lo_n [list \
-    {gap 105} {ptap} {*}[centroid comp_lo/XMload_d comp_lo/XMload_o d vss {diode 1}] \
-    {*}[centroid comp_lo/XMload_d_low comp_lo/XMload_o_low s vss {gate above}] \
-    {mos comp_lo/XMclamp d 1 {gate above}} {mos comp_lo/XMref_clamp d 1 {diode 1}} {mos comp_lo/XMref_gain s 1 {diode 1}} \
-    {mos comp_lo/XMgain d 1 {gate above}} {mos comp_lo/XMinv_n d 1 {gate above}} {mos comp_lo/XMlimit_n s 1 {gate above}} {ptap}]
+    {gap 5.0} {ptap} {*}[centroid [keys comp_lo {XMload_d XMload_d_low}] [keys comp_lo {XMload_o XMload_o_low}] {s d} vss {diode 1}] \
+    {ptap} {mos comp_lo/XMclamp d {gate above}} {mos comp_lo/XMref_clamp d {diode 1}} {mos comp_lo/XMref_gain s {diode 1}} {ptap} \
+    {gap 3.0} {mos comp_lo/XMgain d} {mos comp_lo/XMinv_n d {gate above}} {mos comp_lo/XMlimit_n s {gate above}} {ptap}]
 
 proc height {items} {
     set half 0.0
     foreach item $items {set half [expr {max($half, [item_half $item])}]}
     return [expr {2.0 * $half}]
 }
-set pair_height [height [lrange [centroid comp_lo/XMin_n comp_lo/XMin_p s lo_tail] 1 end-1]]
+set pair_height [height $lo_pair]
 
 # Tracks from top to bottom. Nets of the p sections lie above those of the n
-# sections, so that stubs from both sides do not meet. vc keeps the inner
-# nets between it and chg and chg_b.
+# sections, so that stubs from both sides do not meet. comp_lo's stage1 and
+# mirror come first, right under its pair, and its loads reach them through
+# the bottom channel and metal 3 links. vc keeps vdd and the thresholds
+# between it and chg and chg_b.
 proc cluster_channels {top} {
     global hi_p lo_p hi_n lo_n pair_height
-    set y [channel above_c $top {vdd vss {up hi_limit lo_bias_mid}}]
+    set y [channel above_c $top {vdd vss {up hi_limit lo_bias_mid hi_load_o_mid} hi_load_d_mid}]
     set y_p [expr {$y - 0.4 - max([height $hi_p], [height $lo_p])}]
     channel lo_tail_c [expr {$y_p + $pair_height + 1.0}] {lo_tail}
     set y [channel middle_c [expr {$y_p - 0.4}] \
-        {vbp {chg hi_buffer} {chg_b hi_stage2 lo_stage2} vdd {hi_stage1 lo_stage1} vl {hi_mirror lo_mirror} \
-        {dump reset set} lo_clamp_bias vh vc vss}]
+        {{chg hi_buffer lo_stage1} {chg_b hi_stage2 lo_mirror} vbp vdd {dump reset lo_stage2} vl {vh set} vc \
+        {hi_mirror lo_load_d_mid} {hi_stage1 lo_load_o_mid} lo_clamp_bias vss}]
     set y_n [expr {$y - 0.4}]
-    set y [channel below_c [expr {$y_n - max([height $hi_n], [height $lo_n]) - 0.4}] {vss {hi_tail lo_limit} {hi_sink lo_replica} lo_load_d_mid lo_load_o_mid lo_stage1 down vbn}]
+    set y [channel below_c [expr {$y_n - max([height $hi_n], [height $lo_n]) - 0.4}] {vss {hi_tail lo_limit} {hi_sink lo_replica} lo_mirror lo_stage1 down vbn}]
     return [list $y_p $y_n $y]
 }
 
@@ -789,13 +834,24 @@ puts "cluster ends at $end um"
 if {$end > $cluster_x + $cluster_width} {error "the cluster ends at $end um, past [expr {$cluster_x + $cluster_width}] um"}
 
 # MIM CAPACITOR
-# Four units in one 2 by 2 cell over the top of R_b, left of the cluster, with
-# the top plate on vc. The generator joins the plates by column only, so the
-# top plates are joined below the cell and the bottom plates above it.
+# Four units in a 2 by 2 block over the top of R_b, left of the cluster, with
+# the top plates on vc. Each column's top plates and bottom plates are joined
+# by metal 4 strips as the generator joins an array, then the top plates are
+# joined below the block and the bottom plates above it.
 set vc_y [dict get $channels(middle_c) vc]
 set mim_x [expr {$cluster_x - 21.0}]
 set mim_y [expr {min($vc_y + 1.15, 102.0 - 35.3) + 17.65}]
-place [device_cell cap_mim_m3_1 w 16.05 l 16.05 nx 2 ny 2] 0 $mim_x $mim_y mim
+set mim_cell [device_cell cap_mim_m3_1 w 16.05 l 16.05]
+set index 1
+foreach column {-9.555 9.555} {
+    set x [expr {$mim_x + $column}]
+    foreach y {-8.825 8.825} {
+        place $mim_cell 0 $x [expr {$mim_y + $y}] ramp_XC$index
+        incr index
+    }
+    rect m4 [expr {$x - 0.99}] [expr {$mim_y - 17.65}] [expr {$x - 0.47}] [expr {$mim_y + 17.65}]
+    rect m4 [expr {$x + 8.435}] [expr {$mim_y - 17.65}] [expr {$x + 8.955}] [expr {$mim_y + 17.65}]
+}
 set mim_bottom [expr {$mim_y - 17.65}]
 set mim_top [expr {$mim_y + 17.65}]
 
@@ -829,14 +885,15 @@ foreach net $link_nets {
 }
 set link(/channels) {below_a above_c middle_c below_c}
 
-# The clamp's source reaches stage1 through a metal 3 link of its own right
-# over it, since its drain takes the middle channel at the same x.
-foreach stub $channels(below_c/stubs) {
-    lassign $stub net x
-    if {$net eq "lo_stage1"} {set link(lo_stage1) $x}
+# comp_lo's loads and clamp reach mirror and stage1 in the bottom channel,
+# and a metal 3 link over the first of them takes each net up to its track
+# under the pair.
+foreach net {lo_mirror lo_stage1} {
+    set stub [lsearch -inline -index 0 $channels(below_c/stubs) $net]
+    set link($net) [lindex $stub 1]
+    set link($net/ys) {}
+    lappend link_nets $net
 }
-set link(lo_stage1/ys) {}
-lappend link_nets lo_stage1
 set tongue_y [expr {$mim_bottom + 1.3}]
 rect m3 [expr {$link(vss) - 0.15}] [expr {$tongue_y - 0.3}] [expr {$mim_x - 18.41}] [expr {$tongue_y + 0.3}]
 lappend link(vss/ys) $tongue_y
@@ -899,6 +956,11 @@ foreach net $spine_nets {
     set high [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.6)}]
     wire1 $spine($net) [expr {$low - 0.16}] [expr {$high + 0.16}]
     if {$net in {vss vdd vbp}} {label_at $net m1 $spine($net) [expr {$low + 0.45}]}
+}
+
+# Every device of the cell files is drawn.
+foreach key [array names devices] {
+    if {![info exists used([string map {/ _} $key])]} {error "$key is not drawn"}
 }
 
 # OUTPUT
