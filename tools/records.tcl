@@ -732,7 +732,10 @@ proc records::wire {netlist} {
         if {$inside && [regexp -nocase {^\.ends} $line]} break
         if {!$inside || ![regexp {^Cw\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} continue
         if {![string is double -strict $value]} {error "$netlist: unparsed capacitor '$line'"}
-        foreach net [list $first $second] {dict incr wire $net 0; dict set wire $net [expr {[dict get $wire $net] + $value}]}
+        foreach net [list $first $second] {
+            if {![dict exists $wire $net]} {dict set wire $net 0.0}
+            dict set wire $net [expr {[dict get $wire $net] + $value}]
+        }
     }
     if {[dict size $wire] == 0} {error "$netlist holds no extracted wire in runrc_core"}
     return $wire
