@@ -178,14 +178,14 @@ set gate_gap(p) 0.205
 set well_offset(n) -0.155
 set well_offset(p) -0.18
 
-proc mos_place {name model w l xc yc {upright 0}} {
+proc mos_place {name model w l xc yc {upright 0} {contact 100}} {
     global well_offset
     set type [string index $model 0]
     if {$upright} {
         set cell [device_cell $model w $w l $l nf 1 guard 0 topc 0 botc 1]
         place $cell 0 $xc [expr {$yc + $well_offset($type)}] $name
     } else {
-        set cell [device_cell $model w $w l $l nf 1 guard 0 topc 1 botc 0]
+        set cell [device_cell $model w $w l $l nf 1 guard 0 topc 1 botc 0 polycov $contact viagate $contact]
         place $cell 90 [expr {$xc - $well_offset($type)}] $yc $name
     }
 }
@@ -314,8 +314,9 @@ proc draw_channel {channel} {
 # channels unless OPTIONS name another for top, bottom or gate. Other
 # options: upright draws the device unturned and flip swaps its sides, tied
 # joins a dummy's bottom and gate to its top, diode joins a gate to the
-# terminal on its own net, and follow joins a gate to the last diode's gate
-# in metal 1 across the row. A row is centred on edge, or stands on it
+# terminal on its own net, follow joins a gate to the last diode's gate in
+# metal 1 across the row, and contact gives the gate contact's share of a
+# turned device's length in percent. A row is centred on edge, or stands on it
 # (bottom) or hangs from it (top). Each run of p items on one body shares one
 # n-well; a body other than vdd gets its own well.
 proc item_size {item} {
@@ -411,7 +412,7 @@ proc row {above below x edge items {align center}} {
             set right [expr {$x + 0.6}]
         } else {
             set yc [expr {$align eq "center" ? $edge : $edge + $sign * $half}]
-            mos_place $name $model $w $l $x $yc $upright
+            mos_place $name $model $w $l $x $yc $upright [expr {[dict exists $options contact] ? [dict get $options contact] : 100}]
             set ends [mos_terminals $model $w $l $x $yc $upright [dict exists $options flip]]
             set route [dict create top $above bottom $below gate $below]
             foreach {option value} $options {
@@ -485,8 +486,9 @@ proc row {above below x edge items {align center}} {
 # group. middle is a well or substrate tie, put between the two B devices of
 # a single group, or between several groups. A diode in options goes to the
 # first A device, and every other gate follows it. Upright devices of several
-# groups alternate sides, so that neighbours face each other with their
-# sources or with their drains, and each device has both orientations.
+# groups alternate sides as d s, s d, d s, s d in each group, so that a drain
+# faces only a drain of its own side or an end dummy, and each side has both
+# orientations. Ties for such a row go outside its dummies.
 proc flipped {item} {
     set options [lindex $item 3]
     if {[dict exists $options upright]} {lset item 3 [dict replace $options flip 1]}
@@ -522,7 +524,7 @@ proc centroid {keys_a keys_b top dummy_net {options {}} {dummy_options {}} {midd
             lappend order [dict get $items $a1] [dict get $items $b1] {*}$inner [dict get $items $b2] [dict get $items $a2]
         } else {
             if {$order ne ""} {lappend order {*}$inner}
-            lappend order [dict get $items $a1] [flipped [dict get $items $b1]] [dict get $items $b2] [flipped [dict get $items $a2]]
+            lappend order [flipped [dict get $items $a1]] [dict get $items $b1] [flipped [dict get $items $b2]] [dict get $items $a2]
         }
     }
     set name [string map {/ _} [lindex $keys_a 0]]
@@ -759,7 +761,13 @@ if {$end > $rows_limit} {error "the matched row ends at $end um, past $rows_limi
 # both comparators need short stubs only. The ramp switches sit at the left
 # end beside the MIM, then comp_hi, then comp_lo. comp_lo's pair stands
 # upright in a well of its own on the tail, with a tail track right above it,
-# and its loads, clamp and clamp bias hang right under it.
+# and its loads, clamp and clamp bias hang right under it. The long stubs of
+# comp_lo's n section climb to stage1 and mirror between the pair's gate
+# stubs, so the gaps before its loads and the order after them are set by the
+# pair's 2 um pitch, and a change there shows as a stub crossing.
+#
+# The comparator loads get a gate contact a fifth of their length, which takes
+# about 2 fF off each mirror.
 set cluster_x [expr {($bottom_count + $base_count) * $pitch + 1.5}]
 set cluster_width 330.0
 
@@ -767,14 +775,14 @@ proc keys {block names} {return [lmap name $names {string cat $block / $name}]}
 
 set hi_p [list \
     {ntap} {mos ramp/XMup_vc s} {mos ramp/XMup_dump s} {gap 10.3} {ntap} \
-    {*}[centroid [keys comp_hi {XMload_d XMload_d_top}] [keys comp_hi {XMload_o XMload_o_top}] {s d} vdd {diode 1}] \
+    {*}[centroid [keys comp_hi {XMload_d XMload_d_top}] [keys comp_hi {XMload_o XMload_o_top}] {s d} vdd {diode 1 contact 20} {contact 20}] \
     {mos comp_hi/XMgain s} {ntap} {gap 11.0} {mos comp_hi/XMlimit_p d {gate above}} {mos comp_hi/XMinv1_p s} {mos comp_hi/XMinv2_p s} {ntap}]
 
 set lo_pair [centroid [keys comp_lo {XMin_n_a XMin_n_b XMin_n_c XMin_n_d XMin_n_e XMin_n_f}] \
     [keys comp_lo {XMin_p_a XMin_p_b XMin_p_c XMin_p_d XMin_p_e XMin_p_f}] s lo_tail \
-    {top lo_tail_c upright 1} {top lo_tail_c tied 1 upright 1} {ntap lo_tail lo_tail_c}]
+    {top lo_tail_c upright 1} {top lo_tail_c tied 1 upright 1}]
 set lo_p [list \
-    {*}$lo_pair {ntap} {mos comp_lo/XMtail_a s {bottom lo_tail_c}} {mos comp_lo/XMtail_b s {bottom lo_tail_c}} \
+    {ntap lo_tail lo_tail_c} {*}$lo_pair {ntap lo_tail lo_tail_c} {ntap} {mos comp_lo/XMtail_a s {bottom lo_tail_c}} {mos comp_lo/XMtail_b s {bottom lo_tail_c}} \
     {mos comp_lo/XMsource s} {mos comp_lo/XMinv_p s} {mos comp_lo/XMbias_a d} {mos comp_lo/XMbias_b s} {ntap}]
 
 set hi_n [list \
@@ -783,9 +791,10 @@ set hi_n [list \
     {mos comp_hi/XMsink_a d} {mos comp_hi/XMsink_b s} {mos comp_hi/XMinv1_n d {gate above}} {mos comp_hi/XMinv2_n d {gate above}} {ptap}]
 
 set lo_n [list \
-    {gap 5.0} {ptap} {*}[centroid [keys comp_lo {XMload_d XMload_d_low}] [keys comp_lo {XMload_o XMload_o_low}] {s d} vss {diode 1}] \
-    {ptap} {mos comp_lo/XMclamp d {gate above}} {mos comp_lo/XMref_clamp d {diode 1}} {mos comp_lo/XMref_gain s {diode 1}} {ptap} \
-    {gap 3.0} {mos comp_lo/XMgain d} {mos comp_lo/XMinv_n d {gate above}} {mos comp_lo/XMlimit_n s {gate above}} {ptap}]
+    {gap 9.75} {ptap} {*}[centroid [keys comp_lo {XMload_d XMload_d_low}] [keys comp_lo {XMload_o XMload_o_low}] {d s} vss {diode 1 contact 20} {contact 20}] \
+    {mos comp_lo/XMclamp s {gate above bottom clamp_c}} {mos comp_lo/XMref_clamp d {diode 1}} \
+    {mos comp_lo/XMref_gain s {diode 1}} {mos comp_lo/XMgain d {gate above}} {ptap} \
+    {mos comp_lo/XMinv_n d {gate above}} {mos comp_lo/XMlimit_n s {gate above}} {ptap}]
 
 proc height {items} {
     set half 0.0
@@ -795,9 +804,10 @@ proc height {items} {
 set pair_height [height $lo_pair]
 
 # Tracks from top to bottom. Nets of the p sections lie above those of the n
-# sections, so that stubs from both sides do not meet. comp_lo's stage1 and
-# mirror come first, right under its pair, and its loads reach them through
-# the bottom channel and metal 3 links. vc keeps vdd and the thresholds
+# sections, so that stubs from both sides do not meet, except that comp_lo's
+# stage1 and mirror come first, right under its pair, and its loads, clamp
+# and gain stage reach them straight up. The clamp's mirror side leaves
+# downward onto a pad under the clamp. vc keeps vdd and the thresholds
 # between it and chg and chg_b.
 proc cluster_channels {top} {
     global hi_p lo_p hi_n lo_n pair_height
@@ -806,9 +816,10 @@ proc cluster_channels {top} {
     channel lo_tail_c [expr {$y_p + $pair_height + 1.0}] {lo_tail}
     set y [channel middle_c [expr {$y_p - 0.4}] \
         {{chg hi_buffer lo_stage1} {chg_b hi_stage2 lo_mirror} vbp vdd {dump reset lo_stage2} vl {vh set} vc \
-        {hi_mirror lo_load_d_mid} {hi_stage1 lo_load_o_mid} lo_clamp_bias vss}]
+        hi_mirror hi_stage1 lo_clamp_bias vss}]
     set y_n [expr {$y - 0.4}]
-    set y [channel below_c [expr {$y_n - max([height $hi_n], [height $lo_n]) - 0.4}] {vss {hi_tail lo_limit} {hi_sink lo_replica} lo_mirror lo_stage1 down vbn}]
+    channel clamp_c [expr {$y_n - 2.0 * [item_half {mos comp_lo/XMclamp}] - 0.4}] {lo_mirror}
+    set y [channel below_c [expr {$y_n - max([height $hi_n], [height $lo_n]) - 0.4}] {vss {hi_tail lo_limit} {hi_sink lo_replica} lo_load_d_mid lo_load_o_mid down vbn}]
     return [list $y_p $y_n $y]
 }
 
@@ -883,23 +894,19 @@ foreach net $link_nets {
     set link($net/ys) {}
     incr index -1
 }
-set link(/channels) {below_a above_c middle_c below_c}
+set link(/channels) {below_a above_c middle_c below_c clamp_c}
 
-# comp_lo's loads and clamp reach mirror and stage1 in the bottom channel,
-# and a metal 3 link over the first of them takes each net up to its track
-# under the pair.
-foreach net {lo_mirror lo_stage1} {
-    set stub [lsearch -inline -index 0 $channels(below_c/stubs) $net]
-    set link($net) [lindex $stub 1]
-    set link($net/ys) {}
-    lappend link_nets $net
-}
+# The clamp's mirror terminal leaves downward onto a pad of its own, and a
+# metal 3 link over the clamp takes it up to the mirror track under the pair.
+set link(lo_mirror) [lindex $channels(clamp_c/stubs) 0 1]
+set link(lo_mirror/ys) {}
+lappend link_nets lo_mirror
 set tongue_y [expr {$mim_bottom + 1.3}]
 rect m3 [expr {$link(vss) - 0.15}] [expr {$tongue_y - 0.3}] [expr {$mim_x - 18.41}] [expr {$tongue_y + 0.3}]
 lappend link(vss/ys) $tongue_y
 
 # A net in two channels of one region must have a spine line or a link.
-foreach channel {above_a below_a above_c lo_tail_c middle_c below_c} {
+foreach channel {above_a below_a above_c lo_tail_c middle_c below_c clamp_c} {
     foreach stub $channels($channel/stubs) {dict set seen([lindex $stub 0]) $channel 1}
 }
 foreach net [array names seen] {
@@ -908,7 +915,7 @@ foreach net [array names seen] {
     }
 }
 set crossings {}
-foreach channel {above_a below_a above_c lo_tail_c middle_c below_c} {draw_channel $channel}
+foreach channel {above_a below_a above_c lo_tail_c middle_c below_c clamp_c} {draw_channel $channel}
 if {[llength $crossings] > 0} {error "stubs cross: [join $crossings {; }]"}
 
 foreach net $link_nets {
