@@ -233,6 +233,52 @@ class FrequencyFile(unittest.TestCase):
         self.assertIn("runt", result.stderr)
 
 
+def with_runt(time, value, at, width=1e-9, vdd=1.8):
+    """The clock with a high pulse of width from at, drawn with 0.05 ns edges in a low phase."""
+    keep = (time < at - 0.1e-9) | (time > at + width + 0.1e-9)
+    runt_time = [at - 0.05e-9, at, at + width, at + width + 0.05e-9]
+    order = np.argsort(np.concatenate([time[keep], runt_time]))
+    return (np.concatenate([time[keep], runt_time])[order],
+            np.concatenate([value[keep], [0.0, vdd, vdd, 0.0]])[order])
+
+
+class RuntsFile(unittest.TestCase):
+
+    def run_runts(self, time, osc, *args):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.txt")
+            write_table(path, ["time", "osc"], [time, osc])
+            result = run_script("runts", path, "--vdd", "1.8", *args)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        return result, figures
+
+    def test_runts_before_a_rise_are_counted_once_each(self):
+        time, osc = square(100e3, 100e-6)
+        for at in (40e-6 - 9e-9, 70e-6 - 9e-9):
+            time, osc = with_runt(time, osc, at)
+        result, figures = self.run_runts(time, osc, "--after", "25e-6", "--periods", "4")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures, {"periods": "6", "runts": "2"})
+
+    def test_sound_clock_has_none(self):
+        time, osc = square(145e3, 100e-6)
+        result, figures = self.run_runts(time, osc, "--after", "25e-6", "--periods", "4")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures["runts"], "0")
+
+    def test_runt_before_the_window_is_not_counted(self):
+        time, osc = with_runt(*square(100e3, 100e-6), 20e-6 - 9e-9)
+        result, figures = self.run_runts(time, osc, "--after", "25e-6", "--periods", "4")
+        self.assertEqual(figures["runts"], "0")
+
+    def test_a_stopped_clock_fails(self):
+        time, osc = square(100e3, 100e-6)
+        osc = np.where(time > 50e-6, 0.0, osc)
+        result, _ = self.run_runts(time, osc, "--after", "25e-6", "--periods", "4")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("4 needed", result.stderr)
+
+
 class PeriodsFile(unittest.TestCase):
 
     def test_each_period_is_listed(self):

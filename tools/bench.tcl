@@ -54,6 +54,18 @@ proc bench::low_passives {header} {
     return $header
 }
 
+# The corner's header turned into one mismatch sample of the kit, for a bench
+# that keeps a sample of its own. The kit's sections differ from their _mm
+# twins only in MC_MM_SWITCH.
+proc bench::sample {header seed} {
+    set count [regsub -line {^\.param MC_MM_SWITCH=[01]$} $header {.param MC_MM_SWITCH=1} header]
+    incr count [regsub -line {^\.option seed=\d+} $header ".option seed=$seed" header]
+    if {$count != 2} {
+        error "the corner's header has no single MC_MM_SWITCH and seed to set for sample $seed"
+    }
+    return $header
+}
+
 # CIRCUIT
 # Oscillator with its trim driven from bench sources through the logic's
 # output buffers. code_steps is a list of {time code} pairs.

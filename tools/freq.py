@@ -90,6 +90,13 @@ def check_runts(time, value, level, start, end, width=RUNT_WIDTH):
     check_edges(all_edges(time, value, level), start, end, width)
 
 
+def short_pulses(edges, start, end, width=RUNT_WIDTH):
+    """Start times of the high or low pulses shorter than width between start and end."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= end)]
+    return edges[np.nonzero(np.diff(edges) < width)[0]]
+
+
 def first_steady(rises, count=STEADY_PERIODS, spread=STEADY_SPREAD, before=math.inf):
     """Start of the first run of count periods within spread of each other, ending by before."""
     rises = np.asarray(rises, dtype=float)
@@ -251,6 +258,28 @@ def frequency(args):
     print(f"f_khz = {mean_frequency(rises, args.after, count=args.periods, end=args.before) / 1e3:.5f}")
 
 
+# A runt and the short gap next to it are two short pulses, and count as one
+# runt. Each runt adds one rise, which the period count leaves out.
+def runts(args):
+    table = read_table(args.file)
+    time, value = table["time"], column(table, "osc", args.file)
+    level = args.vdd / 2.0
+    end = min(args.before, time[-1])
+    count = 0
+    last = -math.inf
+    for start in short_pulses(all_edges(time, value, level), args.after, end):
+        if start - last >= RUNT_WIDTH:
+            count += 1
+        last = start
+    rises = crossings(time, value, level)
+    periods = len(rises[(rises >= args.after) & (rises <= end)]) - 1 - count
+    if periods < args.periods:
+        raise MeasureError(f"{max(periods, 0)} whole periods between {args.after * 1e6:.1f} us and {end * 1e6:.1f} us, "
+                           f"{args.periods} needed")
+    print(f"periods = {periods}")
+    print(f"runts = {count}")
+
+
 def periods(args):
     table = read_table(args.file)
     rises = crossings(table["time"], column(table, "osc", args.file), args.vdd / 2.0)
@@ -303,6 +332,14 @@ def main(argv=None):
     one.add_argument("--before", type=float, default=math.inf, help="seconds")
     one.add_argument("--periods", type=int, default=STEADY_PERIODS, help="whole periods averaged")
     one.set_defaults(run=frequency)
+
+    one = commands.add_parser("runts", help="number of runts on the clock after a time")
+    one.add_argument("file")
+    one.add_argument("--vdd", type=float, required=True)
+    one.add_argument("--after", type=float, required=True, help="seconds")
+    one.add_argument("--before", type=float, default=math.inf, help="seconds")
+    one.add_argument("--periods", type=int, default=STEADY_PERIODS, help="whole periods needed in the window")
+    one.set_defaults(run=runts)
 
     one = commands.add_parser("periods", help="start and frequency in kHz of every whole period")
     one.add_argument("file")
