@@ -1,70 +1,39 @@
 follower loop gain, broken at the OTA output
 
-.include $ROOT/cells/follower_hi.spice
-.include $ROOT/cells/follower_lo.spice
-
-* VBP LOAD
-* The whole circuit puts about 1.6 pF of unit gates on vbp. Four full units
-* stand for the ladder and ramp copies, the narrower copies make up the rest.
-.subckt unit_copy vdd vss vbp drain
-xm drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd drain drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends unit_copy
-
-.subckt narrow_copy vdd vss vbp
-xm drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd drain drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends narrow_copy
-
-.subckt vbp_load vdd vss vbp sense
-xu1 sense vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu2 vdd vss vbp u2 unit_copy
-xu3 vdd vss vbp u3 unit_copy
-xu4 vdd vss vbp u4 unit_copy
-xn1 vdd vss vbp narrow_copy
-xn2 vdd vss vbp narrow_copy
-xn3 vdd vss vbp narrow_copy
-xn4 vdd vss vbp narrow_copy
-xn5 vdd vss vbp narrow_copy
-xn6 vdd vss vbp narrow_copy
-xn7 vdd vss vbp narrow_copy
-xn8 vdd vss vbp narrow_copy
-xn9 vdd vss vbp narrow_copy
-xn10 vdd vss vbp narrow_copy
-xn11 vdd vss vbp narrow_copy
-xn12 vdd vss vbp narrow_copy
-xn13 vdd vss vbp narrow_copy
-xn14 vdd vss vbp narrow_copy
-xn15 vdd vss vbp narrow_copy
-xn16 vdd vss vbp narrow_copy
-xn17 vdd vss vbp narrow_copy
-xn18 vdd vss vbp narrow_copy
-xn19 vdd vss vbp narrow_copy
-xn20 vdd vss vbp narrow_copy
-xn21 vdd vss vbp narrow_copy
-xn22 vdd vss vbp narrow_copy
-.ends vbp_load
-
-.subckt bias vdd vss vbp vbn
-xptat vdd vss vbp vbn ptat
-xload vdd vss vbp sense vbp_load
-xsense sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cvbn vbn vss 10f
-.ends bias
-
 * NEXT STAGES
-* Each follower drives a comparator input device and 15 fF of wire. The
-* device is sized and biased as in the comparator, its source on a tail current.
-.subckt load_hi vdd vss vbn in
-xin vdd in tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwire in vss 15f
+* Each follower drives the vh or vl port of its own runrc_core, so its load is
+* the comparator's input stage with the core's wiring on that net: the cell
+* files on the schematic, the extracted core once drawn. The other blocks hang
+* on vbp and vbn as in runrc_analog, with the latch held in its discharge
+* state as in benches/bias_loads.sp. vc rests at vss, which leaves comp_hi's
+* vh device with the whole tail and comp_lo's vl device off. Held charging
+* instead, the core moved both margins by less than 0.5 degree at ff_hot.
+* The loads name follower_hi and follower_lo, so the cell files that hold
+* both OTAs come in with the other cells and need no include here.
+.subckt load_hi vdd vss vbp vbn vh
+Xcore vdd vss vbp vbn vss vss vdd vss vss vdd vh_tap vl_tap vh vl vss vdd set reset runrc_core
+Xfollower_lo vdd vss vbp vl_tap vl follower_lo
+Cw_vbp vbp vss 60f
+Cw_vbn vbn vss 25f
+Cw_vh_tap vh_tap vss 10f
+Cw_vl_tap vl_tap vss 10f
+Cw_vh vh vss 20f
+Cw_vl vl vss 20f
+Cw_set set vss 5f
+Cw_reset reset vss 5f
 .ends load_hi
 
-.subckt load_lo vdd vss vbp in
-xin vss in tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwire in vss 15f
+.subckt load_lo vdd vss vbp vbn vl
+Xcore vdd vss vbp vbn vss vss vdd vss vss vdd vh_tap vl_tap vh vl vss vdd set reset runrc_core
+Xfollower_hi vdd vss vbn vh_tap vh follower_hi
+Cw_vbp vbp vss 60f
+Cw_vbn vbn vss 25f
+Cw_vh_tap vh_tap vss 10f
+Cw_vl_tap vl_tap vss 10f
+Cw_vh vh vss 20f
+Cw_vl vl vss 20f
+Cw_set set vss 5f
+Cw_reset reset vss 5f
 .ends load_lo
 
 * LOOPS
@@ -74,58 +43,61 @@ cwire in vss 15f
 vdd vdd 0 {vdd}
 vdd_low vdd_low 0 1.5
 
-xbias1 vdd 0 vbp1 vbn1 bias
+xptat1 vdd 0 vbp1 vbn1 ptat
 vsrc1 src1 0 0.66
 xsrc1 src1 inp1 0 sky130_fd_pr__res_high_po w=0.35 l=2005
 xhi1 vdd 0 vbn1 inp1 inn1 out1 follower_hi_ota
 vprobe1 inn1 out1 dc 0 ac 1
 iprobe1 0 inn1 dc 0 ac 0
-xload1 vdd 0 vbn1 out1 load_hi
+xload1 vdd 0 vbp1 vbn1 out1 load_hi
 
-xbias2 vdd 0 vbp2 vbn2 bias
+xptat2 vdd 0 vbp2 vbn2 ptat
 vsrc2 src2 0 1.06
 xsrc2 src2 inp2 0 sky130_fd_pr__res_high_po w=0.35 l=2005
 xhi2 vdd 0 vbn2 inp2 inn2 out2 follower_hi_ota
 vprobe2 inn2 out2 dc 0 ac 1
 iprobe2 0 inn2 dc 0 ac 0
-xload2 vdd 0 vbn2 out2 load_hi
+xload2 vdd 0 vbp2 vbn2 out2 load_hi
 
-xbias3 vdd 0 vbp3 vbn3 bias
+xptat3 vdd 0 vbp3 vbn3 ptat
 vsrc3 src3 0 0.45
 xsrc3 src3 inp3 0 sky130_fd_pr__res_high_po w=0.35 l=2005
 xlo3 vdd 0 vbp3 inp3 inn3 out3 follower_lo_ota
 vprobe3 inn3 out3 dc 0 ac 1
 iprobe3 0 inn3 dc 0 ac 0
-xload3 vdd 0 vbp3 out3 load_lo
+xload3 vdd 0 vbp3 vbn3 out3 load_lo
 
-xbias4 vdd 0 vbp4 vbn4 bias
+xptat4 vdd 0 vbp4 vbn4 ptat
 vsrc4 src4 0 0.57
 xsrc4 src4 inp4 0 sky130_fd_pr__res_high_po w=0.35 l=2005
 xlo4 vdd 0 vbp4 inp4 inn4 out4 follower_lo_ota
 vprobe4 inn4 out4 dc 0 ac 1
 iprobe4 0 inn4 dc 0 ac 0
-xload4 vdd 0 vbp4 out4 load_lo
+xload4 vdd 0 vbp4 vbn4 out4 load_lo
 
-xbias5 vdd 0 vbp5 vbn5 bias
+xptat5 vdd 0 vbp5 vbn5 ptat
 bsrc5 src5 0 V = temper < 13 ? 0.93 : (temper > 48 ? 1.20 : 1.03)
 xsrc5 src5 inp5 0 sky130_fd_pr__res_high_po w=0.35 l=2005
 xhi5 vdd 0 vbn5 inp5 inn5 out5 follower_hi_ota
 vprobe5 inn5 out5 dc 0 ac 1
 iprobe5 0 inn5 dc 0 ac 0
-xload5 vdd 0 vbn5 out5 load_hi
+xload5 vdd 0 vbp5 vbn5 out5 load_hi
 
-xbias6 vdd_low 0 vbp6 vbn6 bias
+xptat6 vdd_low 0 vbp6 vbn6 ptat
 bsrc6 src6 0 V = temper < 13 ? 0.93 : (temper > 48 ? 1.20 : 1.03)
 xsrc6 src6 inp6 0 sky130_fd_pr__res_high_po w=0.35 l=2005
 xhi6 vdd_low 0 vbn6 inp6 inn6 out6 follower_hi_ota
 vprobe6 inn6 out6 dc 0 ac 1
 iprobe6 0 inn6 dc 0 ac 0
-xload6 vdd_low 0 vbn6 out6 load_hi
+xload6 vdd_low 0 vbp6 vbn6 out6 load_hi
 
 .control
 save all
 op
-ac dec 40 10 1g
+
+* The sweep starts at 10 mHz, below follower_hi's dominant pole, so that the
+* gain figures are DC gains.
+ac dec 40 10m 1g
 alter @vprobe1[acmag] = 0
 alter @vprobe2[acmag] = 0
 alter @vprobe3[acmag] = 0
@@ -138,7 +110,7 @@ alter @iprobe3[acmag] = 1
 alter @iprobe4[acmag] = 1
 alter @iprobe5[acmag] = 1
 alter @iprobe6[acmag] = 1
-ac dec 40 10 1g
+ac dec 40 10m 1g
 
 * PHASE MARGIN
 * A loop reads -999 when its gain is below unity at the lowest frequency,
@@ -154,6 +126,7 @@ foreach n 1 2 3 4 5 6
   let below = gain lt 1
   let first = vecmin(below * index + (1 - below) * length(gain))
   let pm = -999
+  let ugf = 0
   if real(loop[0]) gt 0
     if first gt 0
       if first lt length(gain)
@@ -162,14 +135,19 @@ foreach n 1 2 3 4 5 6
         let share = g1 / (g1 - g2)
         let p1 = phase[first - 1]
         let p2 = phase[first]
+        let f1 = ln(frequency[first - 1])
+        let f2 = ln(frequency[first])
         let pm = 180 + p1 + share * (p2 - p1)
+        let ugf = exp(f1 + share * (f2 - f1)) / 1e3
       end
     end
   end
   let pmr = real(pm)
+  let ugfr = real(ugf)
   let offset = (op1.v(out$n) - op1.v(inp$n)) * 1e3
   let dcgain = 20 * log10(gain[0])
   set pm$n = "$&pmr"
+  set ugf$n = "$&ugfr"
   set offset$n = "$&offset"
   set gain$n = "$&dcgain"
 end
@@ -182,6 +160,8 @@ echo "pm_lo_low_deg = $pm3"
 echo "pm_lo_high_deg = $pm4"
 echo "pm_hi_top_deg = $pm5"
 echo "pm_hi_top_1v5_deg = $pm6"
+echo "ugf_hi_low_khz = $ugf1"
+echo "ugf_lo_low_khz = $ugf3"
 echo "offset_hi_low_mv = $offset1"
 echo "offset_hi_high_mv = $offset2"
 echo "offset_lo_low_mv = $offset3"
