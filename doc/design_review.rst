@@ -6,9 +6,10 @@ cases through it at the worst corner. The table keeps each finding with its
 failing case, its severity, the fix we took and the test or run that shows
 it. A second review of the plan added findings 17 and 18, and a review of
 the first circuit, run at the crossings of the ranges and with more
-mismatch samples, added findings 19 to 24. Where a test
+mismatch samples, added findings 19 to 24, and a review of the drawn
+circuit against its schematic added findings 25 to 34. Where a test
 belongs to a part that is not built yet, the table says so and the part
-stands in ``signoff/pending``; every part is now built. Figures in the failing-case and fix columns
+stands in ``signoff/pending``; findings 28 to 30 are not built yet. Figures in the failing-case and fix columns
 are the review's arithmetic on the kit's models and the plan, not
 simulation; a figure in the test column names the bench that made it.
 
@@ -252,3 +253,78 @@ simulation; a figure in the test column names the bench that made it.
      - LVS of runrc_core matches every resistor; ``ladder_dc`` at ff, 70 C,
        1.5 V, low passives: 0.51 V of headroom at the top tap
        (``doc/crossings.md``).
+   * - 27
+     - The swing moved with the supply: the followers' combined offset went
+       from 0.55 to 3.63 mV between 1.5 and 1.98 V, because follower_hi's
+       mirror diode follows vdd while its output sits at the input.
+     - sets drift_stretch
+     - follower_hi's inputs are self-cascodes (W=6 L=8 under W=24 L=1 on
+       the same gate), so the matching device's drain no longer sees vdd.
+       Output MIM 0.7 pF for the margin. follower_lo was flat already.
+     - ``offset`` of ``records/runrc_records.toml`` with ``--samples 0
+       --at vdd=1.5,1.8,1.98`` (schematic): follower_hi at the lowest code
+       0.10, 0.28, 0.37 mV at tt, 0.07, 0.30, 0.41 mV at ss_cold and 0.10,
+       0.25, 0.32 mV at ff_hot (was 0.90 to 4.01 mV); follower_lo 0.40,
+       0.72 and 0.06 mV at the three corners, within 0.02 mV over the
+       supply. ``drift`` at the three corners, extracted core of acd8405:
+       0.76, 1.28 and 0.63 % at tt, ss_cold and ff_hot (was 1.21, 1.83 and
+       1.11 %).
+   * - 28
+     - model_agreement at code 32 replays the run that fits the model, and
+       away from code 32 the model reads low (-1.93 % at code 63, tt).
+     - the model misleads chip simulation at the codes in use
+     - Not built yet. The part stands in ``signoff/pending``
+       (model_every_code).
+     - none yet
+   * - 29
+     - trim_step is judged on one period a code with a 10 ns step.
+     - trim rows measure solver noise
+     - Not built yet. The part stands in ``signoff/pending``
+       (trim_resolution).
+     - none yet
+   * - 30
+     - The routed logic is never run, only idled in the supply deck.
+     - risk to every calibration row
+     - Not built yet. The part stands in ``signoff/pending``
+       (routed_logic_sim).
+     - none yet
+   * - 31
+     - The comparator loads were not common-centroid, and comp_lo's series
+       stacks sat side by side in one orientation.
+     - offset and kick-back
+     - comp_hi's loads are now series halves of L=7, and both comparators'
+       loads are drawn D O O D with end dummies, each stack's halves in
+       opposite orientations. The README's "Drawn core" gives every pattern.
+     - LVS of runrc_core (454 devices match). Kick-back at ss_cold, ``ramp``
+       bench with ``--at temp=0,27,70``, extracted core of acd8405, as the
+       excursion from mid-ramp to 1 us after each decision: KICK_SS
+   * - 32
+     - follower_ac loaded follower_lo with a hand copy of the wrong device
+       and 15 fF of wire.
+     - bench did not measure its row
+     - Each follower drives the vh or vl port of a runrc_core of its own, so
+       the comparator's input stage comes from the cell files and the wire
+       from the extraction (8.2 fF on vh and 22.7 fF on vl inside the
+       core).
+     - ``follower_ac`` at every corner in CI, extracted core: PM_FOLLOWER
+   * - 33
+     - The current was spent where the budget did not put it (ptat's vbn leg
+       a full unit), and the supply deck ran with a 50 ns step.
+     - supply_stretch
+     - ptat's vbn leg is half a unit. The supply deck runs at the 10 ns step
+       of the other whole-circuit benches, and freq.py fails a runt in its
+       measured periods. The ramp's reference leg and dump hold are
+       unchanged.
+     - ``supply`` at tt, extracted core of acd8405: 1.391 uA (1.361 uA on
+       the schematic), against 1.53 uA before. ptat_start gives ptat 461 nA
+       at tt.
+   * - 34
+     - A mismatch sample at ff_hot put runts on clk_out at comp_lo's
+       decisions.
+     - a clock with runts at the fast corner
+     - None in the circuit. A rerun of the sample with a 1 ns step and
+       reltol 1e-4 gives one clean edge where the 10 ns step flips the latch
+       with set at 0.22 V, a wrong solution of the solver (doc/failures.md).
+     - The own row clean_clock_ff (``clean_clock`` bench, mismatch sample 18
+       at ff_hot, code 2, 30 to 80 us): 5 runts on the extracted core of
+       1c03685, none on the present core. RUNT_CI

@@ -139,12 +139,12 @@ simulations run at once):
 
 | Block | Contents |
 |---|---|
-| ptat | pnp_05v5 Q1 and eight Q2 in a 3x3 centroid, R1 of res_high_po_0p35, five-transistor OTA with an lvt NMOS pair, unit PMOS of W=4 L=20, vbn leg, start-up pull-down on vbp |
-| ladder | unit copy of I (pfet_01v8_lvt W=4 L=20), R_b = 2.95 MOhm and the R2 string below tap 0 as equal 0.69 um pieces, 63 U-shaped code steps for about 1.43 kHz a code at typical, binary tree of single lvt switches (nfet on the low taps, pfet on the high ones) with a transmission gate where a subtree's taps span both |
-| follower_hi, follower_lo | unity followers with long series mirror loads and a 0.5 pF MIM at the output, lvt NMOS and standard PMOS input |
-| comp_hi | two-stage nanoamp comparator, lvt NMOS pair W=4 L=8, long lvt PMOS loads |
+| ptat | pnp_05v5 Q1 and eight Q2 in a 3x3 centroid, R1 of res_high_po_0p35, five-transistor OTA with an lvt NMOS pair, unit PMOS of two W=2 L=20 fingers, vbn leg of half a unit, start-up pull-down on vbp |
+| ladder | unit copy of I (pfet_01v8_lvt, two W=2 L=20 fingers), R_b = 2.95 MOhm and the R2 string below tap 0 as equal 0.69 um pieces, 63 U-shaped code steps for about 1.43 kHz a code at typical, binary tree of single lvt switches (nfet on the low taps, pfet on the high ones) with a transmission gate where a subtree's taps span both |
+| follower_hi, follower_lo | unity followers with long series mirror loads and an output MIM (0.7 pF on follower_hi, 0.5 pF on follower_lo), follower_hi's lvt NMOS inputs self-cascoded, follower_lo with a standard PMOS input |
+| comp_hi | two-stage nanoamp comparator, lvt NMOS pair of two W=2 L=8 fingers a side, lvt PMOS loads of two L=7 halves in series |
 | comp_lo | two-stage nanoamp comparator, standard PMOS pair W=30 L=1 with its well on the tail, series NMOS loads, a clamp from the mirror to stage1 biased by replicas of the clamp and the gain stage |
-| ramp | steered PMOS charge and NMOS discharge units (W=4 L=20), dump node held by a diode, 2.1 pF cap_mim_m3_1 in four units |
+| ramp | steered PMOS charge and NMOS discharge units (two W=2 L=20 fingers each), dump node held by a diode, 2.1 pF cap_mim_m3_1 in four units |
 | latch | NOR SR latch with steering drivers and output buffer |
 | runrc_cal | SAR search: two-flop synchroniser, 16-period wait, one discarded and 8 counted periods per bit, keep at a count of 322 or less, 512-cycle watchdog, sky130_fd_sc_hd ICG, code_in mux when cal_en is low |
 
@@ -179,20 +179,38 @@ bench runs the first ramp run alone for the row ramp_balance.
 
 runrc_core holds ladder, ramp, comp_hi and comp_lo and is drawn by
 `layout/runrc_core.tcl`, which reads every device's size and terminals from
-the cell files. The ladder unit and the ramp's charge, reference and hold
-units form one common-centroid row with dummies, the ramp's NMOS mirror and
-each comparator pair and load are common-centroid with dummies, R_b and the
-R2 string are one row of 0.69 um strips with a dummy strip at each end and
-every tap at the bottom ends where the gate tree sits, and the four MIM
-units sit in a 2 by 2 array over R_b. `signoff/runrc_core.toml` holds its
-DRC, LVS and the row core_start; in `signoff/runrc.toml` the core is a leaf
-with its layout key, so every row simulates its extraction.
+the cell files and draws each device as a cell of its own. The ladder unit
+and the ramp's charge, reference and hold units form one common-centroid
+row with dummies, and the ramp's NMOS mirror is a common centroid with a
+dummy at each end. R_b and the R2 string are one row of 0.69 um strips with
+a dummy strip at each end and every tap at the bottom ends where the gate
+tree sits, and the four MIM units sit in a 2 by 2 array over R_b.
+`signoff/runrc_core.toml` holds its DRC, LVS and the row core_start; in
+`signoff/runrc.toml` the core is a leaf with its layout key, so every row
+simulates its extraction.
 
-The core misses its 0.02 mm2 area goal at 0.054 mm2, mostly the resistor
-array. comp_lo's wide pair leaves its tail, mirror and stage1 with 33 to
-51 fF of wiring, and Magic counts the MIM's own top metal as about 96 fF of
-wiring on vc, so the trim law is fitted to the extracted circuit.
+Each comparator pair and load is drawn as below, left to right, with a
+dummy of the same size at each end of its row. A load is a stack of two
+series halves. Each stack takes both end places or both middle places, and
+its two halves lie in opposite orientations.
+
+| Devices | Order | Dummies |
+|---|---|---|
+| comp_hi pair, XMin_n_a/b (N) and XMin_p_a/b (P), nfet_01v8_lvt W=2 L=8 | N P, p-tap, P N | W=2 L=8 on vss |
+| comp_hi loads, XMload_d with XMload_d_top (D) and XMload_o with XMload_o_top (O), pfet_01v8_lvt W=0.42 L=7 | D O O D | W=0.42 L=7 on vdd |
+| comp_lo pair, XMin_n_a to f (N) and XMin_p_a to f (P), pfet_01v8 W=5 L=1 in a well on the tail | N P P N N P P N N P P N | W=5 L=1 tied to the tail, well ties outside them |
+| comp_lo loads, XMload_d with XMload_d_low (D) and XMload_o with XMload_o_low (O), nfet_01v8 W=0.42 L=10 | D O O D | W=0.42 L=10 on vss |
+
+In comp_lo's pair a drain faces only a drain of its own side or an end
+dummy, and each side has both orientations.
+
+The core misses its 0.02 mm2 area goal at 0.048 mm2, mostly the resistor
+array. comp_lo's tail carries 38 fF of extracted wiring, most of it the
+n-well of its pair, and its mirror and stage1 carry 21 and 13 fF. Magic
+counts the MIM's own top metal as about 96 fF of the 133 fF of wiring on
+vc, so the trim law is fitted to the extracted circuit.
 
 `ptat_ac` and `follower_ac` break their loops inside the cell files, on the
-subcircuits `ptat_loop`, `follower_hi_ota` and `follower_lo_ota`, so those
-two benches simulate the schematic.
+subcircuits `ptat_loop`, `follower_hi_ota` and `follower_lo_ota`.
+follower_ac loads each follower with the vh or vl port of a runrc_core,
+which is the extracted core in every run that has its layout.

@@ -30,12 +30,26 @@ clean-clone run, whose own figures are in the README.
   out in ``follower_ac.sp``.
 - **follower_hi phase margin against offset.** Pair W=4 L=4 with mirror L=4
   gave 61 degrees at tt; pair W=2 L=4 with mirror L=2 gives 68 to 71.
-- **follower_hi offset moves with vdd** (open). At tt and 0.66 V in, it
-  goes from 5.8 mV at 1.5 V to 11.8 mV at 1.98 V, because the mirror's diode
-  node follows vdd while the output sits at the input. That is about 2 % of
-  the period over the supply range against a 0.6 % share in the drift
-  budget. A mirror of L=4 cut it only to 11 mV/V and cost 5 degrees of
-  margin. The drift row is the judge.
+- **follower_hi offset moved with vdd.** At tt and 0.66 V in, it went
+  from 5.8 mV at 1.5 V to 11.8 mV at 1.98 V, because the mirror's diode
+  node follows vdd while the output sits at the input, and the pair's drain
+  conductance turned that difference into offset. A mirror of L=4 cut it
+  only to 11 mV/V and cost 5 degrees of margin. Each input is now a
+  self-cascode, the W=6 L=8 device under a W=24 L=1 device on the same gate,
+  which holds the matching device's drain about 75 mV above the tail. The
+  offset at the lowest code went from 0.90, 2.87 and 4.00 mV to 0.10, 0.28
+  and 0.37 mV at 1.5, 1.8 and 1.98 V at tt (offset bench of
+  records/runrc_records.toml, --samples 0), and the frozen-code drift at
+  ss_cold on the extracted core of 3d93087 from 1.96 to 1.28 %. The
+  cascodes lower the mirror pole, so the output MIM grew from 0.5 to
+  0.7 pF to keep 65 degrees at ff_hot. follower_lo's offset was already
+  flat within 0.02 mV over the supply.
+- **Two-stage follower_hi.** A Miller-compensated follower with a PMOS
+  output stage held the offset within 0.04 mV over the supply, but at the
+  same 34 nA it settled a 0.1 V step in 28 us against 7 us, and the drift
+  bench's code sweep at ss_cold stopped on an 821 ns runt on clk_out 12 us
+  after a code step. Faster versions with wide loads lost the matching
+  (2.9 mV sigma for each W=4 L=8 lvt load).
 - **Follower phase margin with long loads.** Mirror loads of L=20, sized for
   offset, left 50 degrees at tt (follower_ac, records/runrc_records.toml),
   because the mirror pole fell near the loop's unity-gain frequency. A 0.5 pF
@@ -49,9 +63,13 @@ clean-clone run, whose own figures are in the README.
   the tail source 0.13 V against a vdsat of 0.16 V at ss_cold with vl at
   0.41 V, and the tail carried 21 nA (design deck of the offset chain). A
   pair of W=20 L=4, the same area, leaves 0.19 V and 24 nA.
-- **ptat over its current budget** (open). ptat draws 522 nA at tt against
-  the 350 nA line, because its vbn leg is a full unit. A half-size leg
-  should save about 75 nA and has not been tried.
+- **ptat over its current budget** (open). ptat drew 522 nA at tt against
+  the 350 nA line, because its vbn leg was a full unit. The leg is now half
+  a unit (pfet_01v8_lvt W=1 L=10 into an nfet W=0.5 L=10 diode), which
+  leaves vbn and every sink where they were, and ptat draws 461 nA at tt,
+  378 nA at ss_cold and 601 nA at ff_hot (ptat_start, schematic), still
+  above the line. The loop's phase margin stayed at 88 degrees and start-up
+  at 26 to 33 us.
 
 ## Ladder
 
@@ -187,10 +205,36 @@ extracted runrc_core, as each note says.
   the schematic (mismatch bench, --samples 0), about 1.3 us more T_D per
   period and 6 % more C. The comparators and the ramp switches now sit in
   one cluster on a shared channel, so comp_hi's inner nodes carry 5 to
-  12 fF. comp_lo's W=30 pair spans about 80 um, so its tail, mirror and
-  stage1 still carry 51, 36 and 33 fF (open), and the law is fitted to the
-  extracted circuit (T_D 1.20 us, C 2.33 pF at tt against 0.79 us and
-  2.15 pF on the schematic).
+  12 fF. comp_lo's W=30 pair spanned about 80 um, so its tail, mirror and
+  stage1 carried 51, 36 and 33 fF, and the law is fitted to the extracted
+  circuit (T_D 1.20 us, C 2.33 pF at tt against 0.79 us and 2.15 pF on the
+  schematic).
+- **comp_lo's inner wiring.** The pair now stands upright with its loads,
+  clamp and gain stage under it, mirror and stage1 run straight up from the
+  loads between the pair's gate stubs, and each drain of the pair faces only
+  a drain of its own side or an end dummy. Tail, mirror and stage1 carry
+  37.8, 21.0 and 13.1 fF (extracted core of 07730f4). About 23 fF of the
+  tail is the pair's n-well to the substrate, which only fingers sharing
+  diffusion would shrink, and the script draws every device as a cell of
+  its own. vc still carries 133 fF, most of it the MIM's top metal (next
+  note) and an 80 um track to comp_lo's last gate.
+- **The schematic did not predict the drawn circuit.** Every W=4 L=20 unit
+  was drawn as two W=2 fingers, which the kit's models bin differently (two
+  W=2 devices carry 7.9 to 9.4 % more current than one W=4 at the same
+  gate voltage), while ptat on the schematic set vbp with single W=4
+  devices. LVS passed, because netgen merges parallel fingers, and the
+  schematic ran 16 to 17 % fast of the extraction at code 32. Every device
+  in the cell files is now written with the finger width and count that
+  the script draws, ptat's units the same way, and the ladder's windows
+  are derived at the unit current that really flows (149.3 nA at tt,
+  ladder_dc biased by ptat). `make drawn-gap` records what remains in
+  doc/drawn_gap.md.
+- **Comparator loads were not common-centroid.** Below W=0.84 the script fell
+  back to A B between dummies, and comp_lo's series stacks sat 1.8 um apart
+  in the same orientation. comp_hi's loads are now series halves of L=7 like
+  comp_lo's, so both comparators' loads are drawn D O O D with each stack
+  on both end or both middle places, its halves in opposite orientations,
+  and a dummy at each end of the row.
 - **Magic counts the MIM's own top metal as wiring.** About 96 fF of vc's
   141 fF to vss appears on a lone extracted 2 by 2 MIM cell, because metal 4
   over the grounded bottom plate is extracted as wiring on top of the MIM
@@ -237,12 +281,15 @@ extracted runrc_core, as each note says.
   then showed a 3 ns runt at 131.5 us, again with set and reset low and chg
   falling to 0.27 V for one step, and read 15.5 % of drift. Rerun with a
   10 ns step, with Sparse instead of KLU, with reltol 1e-4 or with abstol
-  1e-14, the same stretch has no runt. The latch's nodes, like the
-  comparators', hold less charge than the truncation tolerance, so a long
-  step can land on a wrong solution. Every whole-circuit run now uses a
-  10 ns step and trtol=1, and freq.py fails a run that holds any high or low
-  pulse under 1 us inside its windows, so that a runt is never averaged into
-  a figure.
+  1e-14, the same stretch has no runt. With set and reset low the latch
+  holds either state, so the equations of one long step have two
+  solutions, and its nodes hold less charge than the truncation check's
+  floor (chgtol, 10 fC), so the check can pass a step that lands on the
+  wrong one. Every whole-circuit run uses a 10 ns step and trtol=1, which
+  makes these flips rarer but does not rule them out (see the runts at
+  comp_lo's decisions below).
+  freq.py fails a run that holds any high or low pulse under 1 us inside
+  its windows, so that a runt is never averaged into a figure.
 - **Trim slots too short after the comparator resize.** T_D grew from 0.30
   to about 0.79 us, so the trim law's frequency ran 8 % above the circuit's
   and a slot of 3.3 law periods held fewer than two whole periods at the
@@ -258,11 +305,27 @@ extracted runrc_core, as each note says.
   delays made the law take R2 at code 2 down from 1.18 to 0.93 MOhm, which
   shrinks the swing that the offsets act on. The rows mismatch_cover (worst
   6.6 kHz) and mismatch_cover_lowrc (worst 16.0 kHz) are met.
-- **A 1 ns runt in one ff_hot mismatch sample.** Sample 18 of make
-  mismatch-record at ff_hot jumped clk_out from 0 to 1.84 V and back within
-  two steps at 58.9 us, with no point in between, the same wrong-solution
-  flip as the note above on spurious latch flips. freq.py fails the sample,
-  and the record lists it as a failure.
+- **Runts at comp_lo's decisions in an ff_hot mismatch sample.** Sample 18
+  at ff_hot put a 1.0 ns high pulse on clk_out in 11 of the 29 periods
+  after 30 us of one mismatch run (the 90 us bench of 33132e8 on the
+  extracted core of 1c03685), and the real rising edge followed each runt
+  by 7.8 to 9.7 ns. The saved nodes show a wrong solution of the solver,
+  not the circuit. At 38.318 us set was at 0.20 V and rising, and after
+  three 10 ns steps ngspice took a 1.17 ns step that ends with the latch
+  flipped (q 1.78 V, q_b 0.016 V, chg_b 0.07 V, clk_out 1.84 V) while set
+  was at 0.22 V and reset at 0 V. The latch fell back within 0.3 ns and
+  flipped for real 8.6 ns later at set = 0.88 V. Rerun with a 1 ns maximum
+  step and reltol 1e-4, the same decision gives one clean edge, with q_b
+  through half supply at set = 0.87 V, and comp_lo's stage1, stage2 and
+  clamp bias move smoothly in both runs. The whole run with chgtol=1e-15,
+  reltol=1e-4 or a 5 ns maximum step has no runt, at 1.9, 1.9 and 2.3 times
+  the CPU time, and itl4=50 does not help. The options stay as they are,
+  because freq.py fails any runt. The own row clean_clock_ff holds sample
+  18 at ff_hot at code 2 with the standard options. It reads 5 runts on the
+  extracted core of 1c03685 and none on the schematic or the redrawn core.
+  The finger split changed every mismatch draw, so sample 18 is no longer
+  the draw that the record met, and the review's 0.44 ns pulses were not
+  reproduced.
 - **Bridge port count.** An adc_bridge with eight inputs and seven outputs
   crashed ngspice in its digital library rather than reporting an error.
   Every bridge in the decks lists equal ports.
