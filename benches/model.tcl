@@ -158,7 +158,8 @@ proc model::swings {header} {
 # settling at code 32.
 proc model::ramp {name header {extra ""}} {
     variable settle
-    set events {up_low up_high chg_fall down_high down_low chg_rise vl_up vh_up vh_down vl_down}
+    set events {up_low up_high chg_fall down_high down_low chg_rise vl_up vh_up vh_down vl_down
+        turn_down turn_up up_low_next vc_turn_down vc_turn_up vl_up_next}
     set kicks {}
     foreach decision {hi lo} {
         foreach net {vh vl vbn} {lappend kicks ${net}_mid_$decision ${net}_max_$decision ${net}_min_$decision}
@@ -168,7 +169,7 @@ proc model::ramp {name header {extra ""}} {
     if {$extra ne ""} {append deck "Cextra xcore.vc vss $extra\n"}
     # Two cycles of the widened swing, about 17 us each at ss_cold, fit.
     set stop [expr {$settle + 45e-6}]
-    append deck "\n.control\nsave v(xcore.vc) v(vh) v(vl) v(vbn) v(mchg) v(vdd)\n"
+    append deck "\n.control\nsave v(xcore.vc) v(vh) v(vl) v(vbn) v(mchg) v(chg) v(vdd)\n"
     append deck "tran 10n [format %.6e $stop] 0 10n\n"
     append deck "let half = v(vdd)\[length(v(vdd)) - 1\] / 2\n"
     foreach event $events {append deck "let $event = -1\n"}
@@ -182,6 +183,18 @@ proc model::ramp {name header {extra ""}} {
     append deck "meas tran vh_up find v(vh) at=\$&up_high\n"
     append deck "meas tran vh_down find v(vh) at=\$&down_high\n"
     append deck "meas tran vl_down find v(vl) at=\$&down_low\n"
+
+    # TURNS
+    # Where the driven core's chg crosses mid-supply, the switches hand vc
+    # from one source to the other and charge on the ramp's inner nodes is
+    # shared with vc. The distance from the turn to the next crossing, less
+    # what the new slope covers in that time, is the jump that the turn gives.
+    append deck "meas tran turn_down when v(chg)=\$&half fall=1 td=\$&up_high\n"
+    append deck "meas tran vc_turn_down find v(xcore.vc) at=\$&turn_down\n"
+    append deck "meas tran turn_up when v(chg)=\$&half rise=1 td=\$&down_low\n"
+    append deck "meas tran vc_turn_up find v(xcore.vc) at=\$&turn_up\n"
+    append deck "meas tran up_low_next when v(xcore.vc)=v(vl) rise=1 td=\$&turn_up\n"
+    append deck "meas tran vl_up_next find v(vl) at=\$&up_low_next\n"
 
     # KICK-BACK
     # Each line's excursion from its value at mid-ramp until 1 us after the
@@ -202,12 +215,17 @@ proc model::ramp {name header {extra ""}} {
 
     set values [figures $log [concat $events $kicks]]
     dict with values {}
-    if {!($up_low < $up_high && $up_high < $chg_fall && $up_high < $down_high && $down_high < $down_low && $down_low < $chg_rise)} {
+    if {!($up_low < $up_high && $up_high < $chg_fall && $up_high < $down_high && $down_high < $down_low && $down_low < $chg_rise)
+          || !($up_high < $turn_down && $turn_down < $down_high && $down_low < $turn_up && $turn_up < $up_low_next)} {
         error "the crossings in $log are out of order"
     }
+    set slope_up [expr {($vh_up - $vl_up) / ($up_high - $up_low)}]
+    set slope_down [expr {($vh_down - $vl_down) / ($down_low - $down_high)}]
     return [dict create \
-        slope_up [expr {($vh_up - $vl_up) / ($up_high - $up_low)}] \
-        slope_down [expr {($vh_down - $vl_down) / ($down_low - $down_high)}] \
+        slope_up $slope_up \
+        slope_down $slope_down \
+        j_up [expr {($vl_up_next - $vc_turn_up) - $slope_up * ($up_low_next - $turn_up)}] \
+        j_dn [expr {($vc_turn_down - $vh_down) - $slope_down * ($down_high - $turn_down)}] \
         t_hi [expr {$chg_fall - $up_high}] \
         t_lo [expr {$chg_rise - $down_low}] \
         swing [expr {0.5 * ($vh_up - $vl_up + $vh_down - $vl_down)}] \
@@ -239,7 +257,8 @@ proc model::parameters {header} {
     return [dict create swings $swings settled $settled kick $kick ramp $plain c_eff $c_eff c_up $c_up c_down $c_down \
         i_up [expr {$c_eff * [dict get $plain slope_up]}] \
         i_dn [expr {$c_eff * [dict get $plain slope_down]}] \
-        t_hi [dict get $plain t_hi] t_lo [dict get $plain t_lo]]
+        t_hi [dict get $plain t_hi] t_lo [dict get $plain t_lo] \
+        j_up [dict get $plain j_up] j_dn [dict get $plain j_dn]]
 }
 
 # Relative coefficients per K and per V from two temperatures and two
@@ -270,7 +289,8 @@ proc model::write_parameters {path corner temp vdd parameters coefficients} {
     append text "# Each dv is the settled swing of its code plus the kick taken at code 32.\n"
     append text "corner $corner\n"
     append text "ref_temp_c $temp\nref_vdd_v $vdd\n"
-    foreach name {c_eff i_up i_dn t_hi t_lo} {
+    append text "# j_up and j_dn, the jumps of vc at the turns, are held at every temperature and supply.\n"
+    foreach name {c_eff i_up i_dn t_hi t_lo j_up j_dn} {
         append text [format "%s %.6e\n" $name [dict get $parameters $name]]
     }
     foreach name {dv i_up i_dn t_hi t_lo} {
@@ -303,6 +323,8 @@ bench::main {
         puts [format "t_hi_us = %.4f" [expr {$t_hi * 1e6}]]
         puts [format "t_lo_us = %.4f" [expr {$t_lo * 1e6}]]
         puts [format "swing_v = %.5f" $swing]
+        puts [format "j_up_mv = %.3f" [expr {$j_up * 1e3}]]
+        puts [format "j_dn_mv = %.3f" [expr {$j_dn * 1e3}]]
         puts [format "balance_pct = %.3f" [expr {abs($slope_up / $slope_down - 1.0) * 100}]]
         foreach name {kick_vh_hi kick_vl_hi kick_vh_lo kick_vl_lo kick_vbn_hi kick_vbn_lo} {
             puts [format "%s_mv = %.3f" $name [expr {[set $name] * 1e3}]]
@@ -349,6 +371,8 @@ bench::main {
     puts [format "t_lo_us = %.4f" [expr {[dict get $parameters t_lo] * 1e6}]]
     puts [format "dv32_settled_v = %.5f" [lindex [dict get $parameters settled] 32]]
     puts [format "dv_kick_mv = %.3f" [expr {[dict get $parameters kick] * 1e3}]]
+    puts [format "j_up_mv = %.3f" [expr {[dict get $parameters j_up] * 1e3}]]
+    puts [format "j_dn_mv = %.3f" [expr {[dict get $parameters j_dn] * 1e3}]]
     puts "f_model_khz = $f_model"
     puts "f_transistor_khz = $f_transistors"
     puts [format "err_pct = %.4f" [expr {abs($f_model - $f_transistors) / $f_transistors * 100}]]

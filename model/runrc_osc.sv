@@ -27,6 +27,8 @@ module runrc_osc #(
   real   i_dn;                   // A, discharge source out of vc
   real   t_hi;                   // s, vc above vh until chg falls
   real   t_lo;                   // s, vc below vl until chg rises
+  real   j_up;                   // V, jump of vc where the charge starts
+  real   j_dn;                   // V, jump of vc down where the discharge starts
   real   dv [0:63];              // V, vh - vl at the follower outputs
   real   dv_tc, dv_vc;           // relative change per K and per V
   real   i_up_tc, i_up_vc;
@@ -43,7 +45,9 @@ module runrc_osc #(
   // vc overshoots each threshold by its slope times the crossing delay and
   // must come back over that distance at the other slope, so each delay
   // counts once on its own side and once, scaled by the slope ratio, on the
-  // other.
+  // other. At each turn the ramp's inner nodes share their charge with vc,
+  // which jumps towards the other threshold and shortens the half that
+  // starts there.
   function automatic real half_s(input logic [5:0] code, input bit charging);
     real swing, up, down, high, low;
     swing = scaled(dv[code], dv_tc, dv_vc) + dv_offset_v;
@@ -51,8 +55,8 @@ module runrc_osc #(
     down  = scaled(i_dn, i_dn_tc, i_dn_vc);
     high  = scaled(t_hi, t_hi_tc, t_hi_vc);
     low   = scaled(t_lo, t_lo_tc, t_lo_vc);
-    if (charging) return c_eff * swing / up + high + low * down / up;
-    return c_eff * swing / down + low + high * up / down;
+    if (charging) return c_eff * (swing - j_up) / up + high + low * down / up;
+    return c_eff * (swing - j_dn) / down + low + high * up / down;
   endfunction
 
   function automatic real charge_s(input logic [5:0] code);
@@ -63,8 +67,9 @@ module runrc_osc #(
     return half_s(code, 1'b0);
   endfunction
 
-  // T = C_eff dV (1/I_up + 1/I_dn) + t_hi (1 + I_up/I_dn) + t_lo (1 + I_dn/I_up),
-  // which is 2 (C_eff dV/I + t_hi + t_lo) for equal currents.
+  // T = C_eff ((dV - j_up)/I_up + (dV - j_dn)/I_dn) + t_hi (1 + I_up/I_dn)
+  //     + t_lo (1 + I_dn/I_up),
+  // which is 2 (C_eff dV/I + t_hi + t_lo) for equal currents and no jumps.
   function automatic real period_s(input logic [5:0] code);
     return charge_s(code) + discharge_s(code);
   endfunction
@@ -84,7 +89,7 @@ module runrc_osc #(
     string      line;
     string      name;
     string      text;
-    bit [16:0]  seen;
+    bit [18:0]  seen;
     bit [63:0]  dv_seen;
 
     corner = "";
@@ -119,6 +124,8 @@ module runrc_osc #(
         else if (name == "t_hi_vc")    begin t_hi_vc    = value; index = 14; end
         else if (name == "t_lo_tc")    begin t_lo_tc    = value; index = 15; end
         else if (name == "t_lo_vc")    begin t_lo_vc    = value; index = 16; end
+        else if (name == "j_up")       begin j_up       = value; index = 17; end
+        else if (name == "j_dn")       begin j_dn       = value; index = 18; end
         else $fatal(1, "runrc_osc: unknown parameter '%s' in %s", name, path);
         if (seen[index]) $fatal(1, "runrc_osc: %s is given twice in %s", name, path);
         seen[index] = 1'b1;
@@ -128,7 +135,7 @@ module runrc_osc #(
     end
     $fclose(handle);
     if (seen != '1 || dv_seen != '1)
-      $fatal(1, "runrc_osc: %s holds %0d of 17 parameters and %0d of 64 swings", path,
+      $fatal(1, "runrc_osc: %s holds %0d of 19 parameters and %0d of 64 swings", path,
              $countones(seen), $countones(dv_seen));
     if (corner == "") $fatal(1, "runrc_osc: %s names no corner", path);
     if (c_eff <= 0.0 || i_up <= 0.0 || i_dn <= 0.0 || t_hi < 0.0 || t_lo < 0.0)

@@ -83,7 +83,7 @@ if {![regexp {failures = \d+} $output]} {
 }
 foreach case {missing garbled absent} {
     set refused [catch {exec vvp -n $sim +params=[file join $root tests cases model_$case.txt] 2>@1} output]
-    set named [regexp {FATAL: .*runrc_osc: (cannot open|unparsed line|.*holds 16 of 17)} $output]
+    set named [regexp {FATAL: .*runrc_osc: (cannot open|unparsed line|.*holds 18 of 19)} $output]
     dict set results model:refuses_$case [expr {$refused && $named ? "PASS" : "FAIL"}]
 }
 

@@ -721,9 +721,10 @@ proc records::records {document folders} {
 # SCHEMATIC AGAINST DRAWN
 # The model bench at code 32 on the schematic core and on the extracted one.
 # Its block figures split the period T = C_eff dV (1/I_up + 1/I_dn) +
-# 2 (t_hi + t_lo) into the ramp's part and the crossings' part, so that the
-# gap between the two views is laid on the wire on vc and the wire inside the
-# comparators.
+# 2 (t_hi + t_lo) into the ramp's part and the crossings' part, less what the
+# jumps of vc at the turns save, so that the gap between the two views is laid
+# on the wire on vc, the wire of the ramp's inner nodes and the wire inside
+# the comparators.
 proc records::wire {netlist} {
     set wire [dict create]
     set inside 0
@@ -743,7 +744,7 @@ proc records::wire {netlist} {
 
 proc records::gap {document schematic extracted} {
     set corners {tt ss_cold ff_hot}
-    set names {f_transistor_khz c_eff_pf i_up_na i_dn_na t_hi_us t_lo_us dv32_settled_v dv_kick_mv}
+    set names {f_transistor_khz c_eff_pf i_up_na i_dn_na t_hi_us t_lo_us dv32_settled_v dv_kick_mv j_up_mv j_dn_mv}
     foreach view {schematic extracted} folder [list $schematic $extracted] {
         set status [read_keys $folder.status]
         if {[dict get $status exit] != 0} {error "signoff sim ended with exit [dict get $status exit] in $folder, see $folder.log"}
@@ -757,8 +758,10 @@ proc records::gap {document schematic extracted} {
             }
             set ramp [expr {[dict get $figures c_eff_pf] * 1e-12 * ([dict get $figures dv32_settled_v] + [dict get $figures dv_kick_mv] * 1e-3) \
                 * (1e9 / [dict get $figures i_up_na] + 1e9 / [dict get $figures i_dn_na]) * 1e6}]
+            set turns [expr {-[dict get $figures c_eff_pf] * 1e-12 * 1e-3 * ([dict get $figures j_up_mv] * 1e9 / [dict get $figures i_up_na] \
+                + [dict get $figures j_dn_mv] * 1e9 / [dict get $figures i_dn_na]) * 1e6}]
             set crossing [expr {2.0 * ([dict get $figures t_hi_us] + [dict get $figures t_lo_us])}]
-            dict set result $corner $view [dict merge $figures [dict create ramp_us $ramp crossing_us $crossing \
+            dict set result $corner $view [dict merge $figures [dict create ramp_us $ramp turns_us $turns crossing_us $crossing \
                 period_us [expr {1e3 / [dict get $figures f_transistor_khz]}]]]
         }
         dict set stamps $view [lindex [commit_words [file dirname $folder]] 0]
@@ -776,44 +779,48 @@ proc records::gap {document schematic extracted} {
     set text "# Schematic against drawn core\n\n"
     append text "We run the whole circuit at code 32 with the core as its schematic and as extracted from its layout, at the\n"
     append text "three corners, and split each period into the ramp's part, C_eff dV (1/I_up + 1/I_dn), and the crossings'\n"
-    append text "part, 2 (t_hi + t_lo), from the block runs of the model bench at the same corner. ptat, the followers and the\n"
-    append text "latch are schematics in both views, with the estimated wire loads of `cells/runrc_analog.spice`.\n"
+    append text "part, 2 (t_hi + t_lo), from the block runs of the model bench at the same corner. The turns' part,\n"
+    append text "-C_eff (j_up/I_up + j_dn/I_dn), is what the jumps of vc save where the ramp's inner nodes share their charge\n"
+    append text "with vc at each turn. ptat, the followers and the latch are schematics in both views, with the estimated wire\n"
+    append text "loads of `cells/runrc_analog.spice`.\n"
     append text "The runs are `make drawn-gap`, started from [dict get $stamps extracted]; each view is one\n"
     append text "`signoff sim signoff/runrc.toml model` run per corner (`--schematic` for the schematic).\n\n"
-    append text "| Corner | Schematic kHz | Extracted kHz | Extracted against schematic | From the ramp | From the crossings | Rest |\n"
-    append text "|---|---|---|---|---|---|---|\n"
+    append text "| Corner | Schematic kHz | Extracted kHz | Extracted against schematic | From the ramp | From the turns | From the crossings | Rest |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
     foreach corner $corners {
         set s [dict get $result $corner schematic]
         set e [dict get $result $corner extracted]
         set change [expr {([dict get $e f_transistor_khz] / [dict get $s f_transistor_khz] - 1.0) * 100}]
         set base [dict get $s period_us]
         set from_ramp [expr {-([dict get $e ramp_us] - [dict get $s ramp_us]) / $base * 100}]
+        set from_turns [expr {-([dict get $e turns_us] - [dict get $s turns_us]) / $base * 100}]
         set from_crossing [expr {-([dict get $e crossing_us] - [dict get $s crossing_us]) / $base * 100}]
-        set rest [expr {$change - $from_ramp - $from_crossing}]
-        append text [format "| %s | %.2f | %.2f | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f %% |\n" $corner \
-            [dict get $s f_transistor_khz] [dict get $e f_transistor_khz] $change $from_ramp $from_crossing $rest]
+        set rest [expr {$change - $from_ramp - $from_turns - $from_crossing}]
+        append text [format "| %s | %.2f | %.2f | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f %% |\n" $corner \
+            [dict get $s f_transistor_khz] [dict get $e f_transistor_khz] $change $from_ramp $from_turns $from_crossing $rest]
     }
     append text "\nThe parts are shares of the schematic's period, with the sign of the frequency change. The rest is what\n"
-    append text "the sum of the two parts misses of the whole-circuit period, mostly the model bench's own error at code 32.\n\n"
-    append text "| Corner | View | C_eff pF | I_up nA | I_dn nA | dV at code 32 mV | t_hi us | t_lo us | Crossings' share of T |\n"
-    append text "|---|---|---|---|---|---|---|---|---|\n"
+    append text "the sum of the three parts misses of the whole-circuit period, mostly the model bench's own error at code 32.\n\n"
+    append text "| Corner | View | C_eff pF | I_up nA | I_dn nA | dV at code 32 mV | j_up mV | j_dn mV | t_hi us | t_lo us | Crossings' share of T |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach corner $corners {
         foreach view {schematic extracted} {
             set f [dict get $result $corner $view]
-            append text [format "| %s | %s | %.3f | %.1f | %.1f | %.1f | %.3f | %.3f | %.1f %% |\n" $corner $view \
+            append text [format "| %s | %s | %.3f | %.1f | %.1f | %.1f | %.2f | %.2f | %.3f | %.3f | %.1f %% |\n" $corner $view \
                 [dict get $f c_eff_pf] [dict get $f i_up_na] [dict get $f i_dn_na] \
                 [expr {([dict get $f dv32_settled_v] + [dict get $f dv_kick_mv] * 1e-3) * 1e3}] \
+                [dict get $f j_up_mv] [dict get $f j_dn_mv] \
                 [dict get $f t_hi_us] [dict get $f t_lo_us] [expr {[dict get $f crossing_us] / [dict get $f period_us] * 100}]]
         }
     }
     append text "\n## Wire in the extracted core\n\n"
     append text [format "Magic's extraction at tt gives vc %.1f fF of wire to every other net (the MIM's own top metal among it),\n" \
         [expr {[dict get $wire vc] * 1e15}]]
-    append text [format "the inner nets of comp_hi %.1f fF in all and those of comp_lo %.1f fF. The largest inner nets:\n\n" \
+    append text [format "the inner nets of comp_hi %.1f fF in all and those of comp_lo %.1f fF. The largest of these and of the ramp's inner nets:\n\n" \
         [expr {[dict get $inner comp_hi] * 1e15}] [expr {[dict get $inner comp_lo] * 1e15}]]
     append text "| Net | fF |\n|---|---|\n"
     set listed {}
-    dict for {net value} $wire {if {[string match xcomp_* $net] || $net in {vc vh vl set reset}} {lappend listed [list $net $value]}}
+    dict for {net value} $wire {if {[string match xcomp_* $net] || [string match xramp_* $net] || $net in {vc vh vl set reset}} {lappend listed [list $net $value]}}
     foreach item [lrange [lsort -real -decreasing -index 1 $listed] 0 11] {
         append text [format "| %s | %.1f |\n" {*}[list [lindex $item 0] [expr {[lindex $item 1] * 1e15}]]]
     }

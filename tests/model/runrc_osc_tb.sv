@@ -45,7 +45,7 @@ module runrc_osc_tb;
 
   // EXPECTED HALF PERIODS
   // From tests/cases/model_ideal.txt: C = 2 pF, I_up = 100 nA, I_dn = 125 nA,
-  // t_hi = 0.4 us, t_lo = 0.6 us, dV = 0.2 V + 2 mV per code, and
+  // t_hi = 0.4 us, t_lo = 0.6 us, no jumps, dV = 0.2 V + 2 mV per code, and
   // coefficients of +0.1 %/K on dV and +1 %/V on I_up. Worked by hand:
   // code 32 at 27 C and 1.8 V has dV = 0.264 V, so the charge half is
   // 5.28 + 0.4 + 0.6 x 1.25 = 6.43 us and the discharge half
@@ -79,6 +79,15 @@ module runrc_osc_tb;
     model.dv_offset_v = 0.010;
     @(posedge clk_out);
     measure("code32_offset", 5.48 + 0.4 + 0.75, 4.384 + 0.6 + 0.32);
+
+    // the same part with vc jumping 10 mV at the start of the charge and
+    // 20 mV at the start of the discharge
+    model.j_up = 0.010;
+    model.j_dn = 0.020;
+    @(posedge clk_out);
+    measure("code32_jumps", 5.28 + 0.4 + 0.75, 4.064 + 0.6 + 0.32);
+    model.j_up = 0.0;
+    model.j_dn = 0.0;
 
     // stopped and restarted
     enable = 1'b0;

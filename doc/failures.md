@@ -350,6 +350,22 @@ extracted core at the corner each note names.
   comparators see at their crossings is 1.2 to 1.6 mV wider than the
   settled one. The kick is now taken from the ramp run at code 32 and added
   to the swing of every code, which brought ss_cold to 0.38 %.
+- **Model slow by 1.1 % at ff_hot on the drawn core.** With every unit
+  drawn finger by finger, the extracted ramp nets grew (xramp_up 47.8 fF,
+  xramp_down 36.8 fF, xramp_dump 44.2 fF), and at each turn the ramp's
+  inner nodes share their charge with vc: vc jumps up by 4.3 to 7.4 mV where
+  the charge starts (and by -1.8 to 2.1 mV where the discharge starts). The
+  model counted the whole swing at the slope, so it read 106.08 against
+  107.04 kHz at tt (0.89 %), 0.32 % at ss_cold and 138.07 against 139.6 kHz
+  at ff_hot (1.10 %), and model_agreement failed at ff_hot. Turning the ramp
+  run round 0.05 V beyond each threshold instead of 0.1 V made ff_hot worse
+  (1.30 %), so the turn's distance was not the cause. The ramp run now
+  measures each jump as the distance from the turn (chg at mid-supply) to
+  the next crossing less what the new slope covers in that time, and the
+  model takes it off the swing of the half that starts there: 0.18, 0.13
+  and 0.45 % at tt, ss_cold and ff_hot (`signoff sim signoff/runrc.toml
+  model`, extracted core of acd8405 with this bench). The jumps are held at
+  every temperature and supply.
 
 ## CI time
 
