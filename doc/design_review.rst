@@ -253,6 +253,35 @@ simulation; a figure in the test column names the bench that made it.
      - LVS of runrc_core matches every resistor; ``ladder_dc`` at ff, 70 C,
        1.5 V, low passives: 0.51 V of headroom at the top tap
        (``doc/crossings.md``).
+   * - 25
+     - The schematic did not predict the drawn circuit: every W=4 L=20 unit
+       was drawn as two W=2 fingers, which the kit's models bin
+       differently, and the schematic ran 16 to 17 % fast of the
+       extraction at code 32. The ladder's windows were read at 150 nA,
+       8 % low.
+     - breaks the schematic as a design view; risks the tap windows
+     - Every device in the cell files is written with the finger width and
+       count that layout/runrc_core.tcl draws, ptat's units the same way.
+       tools/ladder_taps.tcl takes 149.3 nA at 27 C from ladder_dc biased
+       by ptat.
+     - ``make drawn-gap`` (``doc/drawn_gap.md``): the whole circuit at code
+       32, schematic against extracted, at tt, ss_cold and ff_hot, with the
+       difference laid on the ramp, the turns and the crossings: DRAWN_GAP.
+       ``ladder_dc`` at every corner in CI.
+   * - 26
+     - The crossing delay was a fifth of the period, and T_D fell with
+       temperature faster than R2 rose.
+     - sets the drift and the schematic gap
+     - T_D is kept at about a fifth of T, and the comparators' bias (ptat's
+       PTAT current) is left so that T_D's temperature coefficient cancels
+       R2's at that share: bringing T_D to 12 % would leave R2's +514 ppm/K
+       with about +1.9 % over 0 to 70 C, outside drift_stretch. comp_lo's
+       inner wiring is shortened (tail 38 fF, mirror 21 fF, stage1 13 fF).
+     - ``ramp`` bench with ``--at temp=0,27,70`` at tt, ss_cold and ff_hot,
+       extracted core of acd8405 (table in ``doc/datasheet.md``, "Crossing
+       delay"): 2 (t_hi + t_lo) is 17 to 22 % of T and T stays within 0.4 %
+       over 0 to 70 C at tt and ss_cold. ``drift`` at the three corners
+       (row 27).
    * - 27
      - The swing moved with the supply: the followers' combined offset went
        from 0.55 to 3.63 mV between 1.5 and 1.98 V, because follower_hi's

@@ -326,6 +326,17 @@ extracted runrc_core, as each note says.
   The finger split changed every mismatch draw, so sample 18 is no longer
   the draw that the record met, and the review's 0.44 ns pulses were not
   reproduced.
+- **Runts in another ff_hot sample on the present core** (open). The
+  mismatch record of 4102b8b (`make mismatch-record`, doc/records.md) failed
+  sample 20 at ff_hot: five 0.47 to 0.49 ns high pulses on clk_out, each 8.1
+  to 9.0 ns before a real rising edge, the pattern of sample 18 above. The
+  same deck cut to 62 us and rerun with a 1 ns maximum step and reltol 1e-4
+  (one ngspice run, 104 s of wall time) gives 16 edges and no runt, where
+  the 10 ns run has two runts before 62 us, so it is taken as the same fault
+  of the solver. The record keeps the sample as failed. The whole-circuit
+  benches still run with the 10 ns step, and clean_clock_ff holds sample 18
+  only, so a solver runt at ff_hot in CI would fail its row rather than pass
+  unseen.
 - **Bridge port count.** An adc_bridge with eight inputs and seven outputs
   crashed ngspice in its digital library rather than reporting an error.
   Every bridge in the decks lists equal ports.
