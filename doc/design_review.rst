@@ -266,22 +266,29 @@ simulation; a figure in the test column names the bench that made it.
        by ptat.
      - ``make drawn-gap`` (``doc/drawn_gap.md``): the whole circuit at code
        32, schematic against extracted, at tt, ss_cold and ff_hot, with the
-       difference laid on the ramp, the turns and the crossings: DRAWN_GAP.
+       difference laid on the ramp, the turns and the crossings (runs of
+       52fa15b): the drawn core runs 13.2, 13.0 and 12.8 % slower, its
+       period 15.1, 14.9 and 14.7 % longer, of which the ramp's part
+       (C_eff 0.16 to 0.18 pF higher, the wire on vc) gives 7.3, 6.0 and
+       8.5 %, the crossings (wire inside the comparators) 9.0, 9.4 and
+       7.7 %, the turns' jumps -1.5, -0.8 and -2.0 %, leaving 0.2 to 0.5 %.
        ``ladder_dc`` at every corner in CI.
    * - 26
      - The crossing delay was a fifth of the period, and T_D fell with
        temperature faster than R2 rose.
      - sets the drift and the schematic gap
-     - T_D is kept at about a fifth of T, and the comparators' bias (ptat's
-       PTAT current) is left so that T_D's temperature coefficient cancels
-       R2's at that share: bringing T_D to 12 % would leave R2's +514 ppm/K
-       with about +1.9 % over 0 to 70 C, outside drift_stretch. comp_lo's
-       inner wiring is shortened (tail 38 fF, mirror 21 fF, stage1 13 fF).
+     - T_D is kept at about a fifth of T, and comp_lo's inner wiring is
+       shortened (tail 38 fF, mirror 21 fF, stage1 13 fF). The bias was not
+       changed: a shorter delay needs more comparator current, against
+       supply_stretch. T_D's fall with temperature more than cancels the
+       ramp's rise at this share, so the finding stays open in
+       ``signoff/pending`` (crossing_share).
      - ``ramp`` bench with ``--at temp=0,27,70`` at tt, ss_cold and ff_hot,
-       extracted core of acd8405 (table in ``doc/datasheet.md``, "Crossing
-       delay"): 2 (t_hi + t_lo) is 17 to 22 % of T and T stays within 0.4 %
-       over 0 to 70 C at tt and ss_cold. ``drift`` at the three corners
-       (row 27).
+       extracted core of 52fa15b (table in ``doc/datasheet.md``, "Crossing
+       delay and kick-back"): the crossings are 17.5 to 22.1 % of T, and at
+       code 32 T moves -1.0, -0.5 and -2.4 % from 0 to 70 C; the same
+       relative fall at a 12 % share would give about +0.5, +0.8 and
+       -0.1 %. ``drift`` at the three corners (row 27).
    * - 27
      - The swing moved with the supply: the followers' combined offset went
        from 0.55 to 3.63 mV between 1.5 and 1.98 V, because follower_hi's
@@ -325,8 +332,11 @@ simulation; a figure in the test column names the bench that made it.
        loads are drawn D O O D with end dummies, each stack's halves in
        opposite orientations. The README's "Drawn core" gives every pattern.
      - LVS of runrc_core (454 devices match). Kick-back at ss_cold, ``ramp``
-       bench with ``--at temp=0,27,70``, extracted core of acd8405, as the
-       excursion from mid-ramp to 1 us after each decision: KICK_SS
+       bench with ``--at temp=0,27,70``, extracted core of 52fa15b, as the
+       excursion from mid-ramp to 1 us after each decision: at ss_cold vh
+       moves 3.6 to 3.9 mV at comp_hi's decision and vl 4.0 to 4.4 mV at
+       comp_lo's, and vbn 7.4 to 8.3 mV peak to peak at comp_hi's (table in
+       ``doc/datasheet.md``).
    * - 32
      - follower_ac loaded follower_lo with a hand copy of the wrong device
        and 15 fF of wire.

@@ -785,22 +785,24 @@ proc records::gap {document schematic extracted} {
     append text "loads of `cells/runrc_analog.spice`.\n"
     append text "The runs are `make drawn-gap`, started from [dict get $stamps extracted]; each view is one\n"
     append text "`signoff sim signoff/runrc.toml model` run per corner (`--schematic` for the schematic).\n\n"
-    append text "| Corner | Schematic kHz | Extracted kHz | Extracted against schematic | From the ramp | From the turns | From the crossings | Rest |\n"
-    append text "|---|---|---|---|---|---|---|---|\n"
+    append text "| Corner | Schematic kHz | Extracted kHz | Frequency, extracted against schematic | Period, extracted against schematic | From the ramp | From the turns | From the crossings | Rest |\n"
+    append text "|---|---|---|---|---|---|---|---|---|\n"
     foreach corner $corners {
         set s [dict get $result $corner schematic]
         set e [dict get $result $corner extracted]
         set change [expr {([dict get $e f_transistor_khz] / [dict get $s f_transistor_khz] - 1.0) * 100}]
         set base [dict get $s period_us]
-        set from_ramp [expr {-([dict get $e ramp_us] - [dict get $s ramp_us]) / $base * 100}]
-        set from_turns [expr {-([dict get $e turns_us] - [dict get $s turns_us]) / $base * 100}]
-        set from_crossing [expr {-([dict get $e crossing_us] - [dict get $s crossing_us]) / $base * 100}]
-        set rest [expr {$change - $from_ramp - $from_turns - $from_crossing}]
-        append text [format "| %s | %.2f | %.2f | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f %% |\n" $corner \
-            [dict get $s f_transistor_khz] [dict get $e f_transistor_khz] $change $from_ramp $from_turns $from_crossing $rest]
+        set longer [expr {([dict get $e period_us] - $base) / $base * 100}]
+        set from_ramp [expr {([dict get $e ramp_us] - [dict get $s ramp_us]) / $base * 100}]
+        set from_turns [expr {([dict get $e turns_us] - [dict get $s turns_us]) / $base * 100}]
+        set from_crossing [expr {([dict get $e crossing_us] - [dict get $s crossing_us]) / $base * 100}]
+        set rest [expr {$longer - $from_ramp - $from_turns - $from_crossing}]
+        append text [format "| %s | %.2f | %.2f | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f %% |\n" $corner \
+            [dict get $s f_transistor_khz] [dict get $e f_transistor_khz] $change $longer $from_ramp $from_turns $from_crossing $rest]
     }
-    append text "\nThe parts are shares of the schematic's period, with the sign of the frequency change. The rest is what\n"
-    append text "the sum of the three parts misses of the whole-circuit period, mostly the model bench's own error at code 32.\n\n"
+    append text "\nThe period's change and its parts are shares of the schematic's period, positive where the drawn core's period\n"
+    append text "is longer. The rest is what the sum of the three parts misses of the whole-circuit period: the model bench's\n"
+    append text "own error at code 32 in both views, and the crossings counted as 2 (t_hi + t_lo) for unequal currents.\n\n"
     append text "| Corner | View | C_eff pF | I_up nA | I_dn nA | dV at code 32 mV | j_up mV | j_dn mV | t_hi us | t_lo us | Crossings' share of T |\n"
     append text "|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach corner $corners {

@@ -78,8 +78,10 @@ Out of CI, with their own records:
   five crossings of the ranges. No run failed and no figure missed its row.
 
 Rows and parts still open are in `signoff/pending`, which `make test`
-prints: the drift and supply stretch rows and the budget of the untrimmed
-spread.
+prints: the budget of the untrimmed spread, the crossings' share of the
+period, the solver's runts at ff_hot with the 10 ns step, and three parts
+not built yet (a model that holds at every code, the routed logic in
+simulation, the trim measured to its resolution).
 
 ## Getting started
 
@@ -172,8 +174,13 @@ latch turns vc round 0.1 V beyond each threshold, so the ramp runs at its
 own slope with both comparators attached, and a copy of the latch driven
 by the comparators gives t_hi and t_lo. A second ramp run with 0.5 pF added
 on vc gives C_eff and so both currents, and the swing that the comparators
-see in the ramp run adds a kick of 0.9 to 1.6 mV to every code. The `ramp`
-bench runs the first ramp run alone for the row ramp_balance.
+see in the ramp run adds a kick of 3.9 to 4.8 mV to every code (model
+bench of 52fa15b, extracted core). At each turn the ramp's inner nodes share
+their charge with vc, which jumps by j_up where the charge starts and j_dn
+where the discharge starts (6.6 and -0.4 mV at tt); the ramp run measures
+both from the turn to the next crossing, and the model takes them off the
+swing of the half that starts there. The `ramp` bench runs the first ramp
+run alone for the row ramp_balance.
 
 ## Drawn core
 

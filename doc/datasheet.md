@@ -91,6 +91,39 @@ the whole circuit with runrc_cal co-simulated through d_cosim.
 No jitter figure is given. ngspice has no periodic noise analysis and its
 devices are silent in transient, and no estimate from .noise has been made.
 
+## Crossing delay and kick-back
+
+The ramp bench at code 32 with the loop cut at the latch, extracted core,
+at 0, 27 and 70 C at each corner's own supply: `signoff sim
+signoff/runrc.toml ramp --corner tt,ss_cold,ff_hot --at temp=0,27,70` of
+commit 52fa15b. t_hi runs from vc crossing vh to the latch output, t_lo
+from vc crossing vl. T is the model's formula on the same run's slopes,
+swing, delays and turn jumps; the crossings' part is t_hi (1 + I_up/I_dn) +
+t_lo (1 + I_dn/I_up). Kick-back is each line's largest excursion from its
+value at mid-ramp until 1 us after the latch turns (vbn peak to peak).
+
+| Corner | Temperature | t_hi | t_lo | Crossings' part | T | Share | vh at comp_hi's decision | vl at comp_lo's decision | vbn at comp_hi's / comp_lo's | j_up, j_dn |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 C | 0.531 us | 0.485 us | 2.03 us | 9.39 us | 21.7 % | 4.4 mV | 4.1 mV | 7.1 / 3.2 mV | 6.2, -1.7 mV |
+| tt | 27 C | 0.491 us | 0.463 us | 1.91 us | 9.33 us | 20.5 % | 4.6 mV | 4.3 mV | 7.4 / 2.7 mV | 6.6, -0.4 mV |
+| tt | 70 C | 0.434 us | 0.443 us | 1.75 us | 9.29 us | 18.9 % | 4.7 mV | 4.5 mV | 7.6 / 2.3 mV | 7.2, 1.9 mV |
+| ss_cold | 0 C | 0.664 us | 0.627 us | 2.58 us | 11.71 us | 22.1 % | 3.6 mV | 4.0 mV | 7.4 / 1.5 mV | 4.3, -1.8 mV |
+| ss_cold | 27 C | 0.619 us | 0.604 us | 2.45 us | 11.64 us | 21.0 % | 3.9 mV | 4.2 mV | 7.8 / 1.3 mV | 5.1, -1.2 mV |
+| ss_cold | 70 C | 0.569 us | 0.581 us | 2.30 us | 11.65 us | 19.7 % | 3.9 mV | 4.4 mV | 8.3 / 1.1 mV | 6.1, -0.5 mV |
+| ff_hot | 0 C | 0.411 us | 0.373 us | 1.57 us | 7.30 us | 21.5 % | 5.5 mV | 4.4 mV | 6.9 / 5.4 mV | 8.1, -1.9 mV |
+| ff_hot | 27 C | 0.368 us | 0.348 us | 1.43 us | 7.20 us | 19.9 % | 5.6 mV | 4.7 mV | 6.9 / 5.0 mV | 8.3, 0.1 mV |
+| ff_hot | 70 C | 0.297 us | 0.328 us | 1.25 us | 7.13 us | 17.5 % | 5.9 mV | 4.9 mV | 6.2 / 5.0 mV | 7.4, 2.1 mV |
+
+The crossings take 17.5 to 22.1 % of the period, against the 12 % share of
+the plan, and their fall with temperature (-14, -11 and -20 % of the
+crossings' part from 0 to 70 C at tt, ss_cold and ff_hot) more than offsets
+the rise of the ramp's part (+2.4, +2.4 and +2.6 %): at code 32, T moves
+-1.0, -0.5 and -2.4 %. The same relative fall at a 12 % share would leave
+about +0.5, +0.8 and -0.1 %, so the larger share does not buy a smaller
+drift; it stays because a shorter delay needs more comparator current,
+against the supply goal. The frozen-code drift at the calibrated codes is
+in the drift row above.
+
 ## Calibration
 
 After rst_n is released with cal_en high, runrc_cal runs on clk_ref alone.
@@ -157,12 +190,14 @@ array.
 model/runrc_osc.sv gives the period from the block parameters of one
 corner:
 
-T = C_eff dV (1/I_up + 1/I_dn) + t_hi (1 + I_up/I_dn) + t_lo (1 + I_dn/I_up)
+T = C_eff ((dV - j_up)/I_up + (dV - j_dn)/I_dn) + t_hi (1 + I_up/I_dn) + t_lo (1 + I_dn/I_up)
 
 dV is the swing of the selected code at the follower outputs, C_eff the
-capacitance on vc with both comparator inputs, switches and wire, and t_hi
+capacitance on vc with both comparator inputs, switches and wire, t_hi
 and t_lo the delays from each crossing to the latch output at the ramp's own
-slope. Temperature and supply enter through linear coefficients taken from
+slope, and j_up and j_dn the jumps of vc where the charge and the discharge
+start, when the ramp's inner nodes share their charge with vc. The jumps
+are held over temperature and supply. Temperature and supply enter through linear coefficients taken from
 runs at 0 and 70 C and at 1.5 and 1.98 V. The parameter files of the three
 corners are in model/params/ (`make model-params`). The model has no noise.
 

@@ -15,8 +15,7 @@ of the others that have run in the same build, and `make model-records` runs all
 
 ## Failures and misses
 
-- Miss, temperature at ss_cold: drift 1.51 % against the stretch goal of 1.5 % (drift_stretch, gates nothing)
-- Miss, drift record at ss_cold: 1.51 % against the stretch goal of 1.5 % (drift_stretch, gates nothing)
+Every run finished and every figure meets its row.
 
 ## Temperature with the code frozen
 
@@ -25,14 +24,14 @@ The frequency is then timed over 8 periods at every point of 0 to 70 C in steps 
 at 1.5, 1.8 and 1.98 V. Drift is the largest change from the frequency at 27 C and 1.8 V, which
 the drift row bounds at 4.0 % and its stretch goal at 1.5 %. The logic column says whether
 cal_done stayed high, the code stayed put and the gated clock stayed still over all the points.
-The runs started from commit 4581ab9 on a clean tree (2026-12-23 17:56 UTC) and took tt 0.1 s, ss_cold 0.1 s, ff_hot 0.1 s of wall time on one core.
-Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=temperature`, and the parameter files' SHA-1 sums begin tt c7816cea967b, ss_cold c8e1cbed0b1b, ff_hot fa937e46b531.
+The runs started from commit b7a6765 on a clean tree (2026-12-24 02:01 UTC) and took tt 0.1 s, ss_cold 0.1 s, ff_hot 0.1 s of wall time on one core.
+Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=temperature`, and the parameter files' SHA-1 sums begin tt 69fe7befa8ee, ss_cold ddaef315fc50, ff_hot c4c26f3cc399.
 
 | Corner | Calibrated at | Code | Calibrated frequency | Error (row) | 27 C, 1.8 V | Worst drift | At | Logic |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 C, 1.80 V | 36 | 99.337 kHz | 0.66 % (cal_typical, 1.5 %) | 99.337 kHz | 0.92 % | 70 C, 1.50 V | held |
-| ss_cold | 27 C, 1.50 V | 19 | 99.215 kHz | 0.78 % (cal_corners, 2.0 %) | 98.660 kHz | 1.51 %, misses drift_stretch | 70 C, 1.50 V | held |
-| ff_hot | 27 C, 1.98 V | 51 | 99.521 kHz | 0.48 % (cal_corners, 2.0 %) | 100.048 kHz | 1.48 % | 70 C, 1.50 V | held |
+| tt | 27 C, 1.80 V | 37 | 99.519 kHz | 0.48 % (cal_typical, 1.5 %) | 99.519 kHz | 0.35 % | 0 C, 1.50 V | held |
+| ss_cold | 27 C, 1.50 V | 20 | 99.907 kHz | 0.09 % (cal_corners, 2.0 %) | 99.723 kHz | 0.58 % | 70 C, 1.50 V | held |
+| ff_hot | 27 C, 1.98 V | 51 | 101.000 kHz | 1.00 % (cal_corners, 2.0 %) | 101.105 kHz | 0.55 % | 70 C, 1.50 V | held |
 
 Each cell holds the frequency in kHz and its change from 27 C and 1.8 V.
 
@@ -40,64 +39,64 @@ Each cell holds the frequency in kHz and its change from 27 C and 1.8 V.
 
 | Temperature | 1.50 V | 1.80 V | 1.98 V |
 |---|---|---|---|
-| 0 C | 99.752 (+0.42 %) | 99.194 (-0.14 %) | 98.863 (-0.48 %) |
-| 5 C | 99.758 (+0.42 %) | 99.210 (-0.13 %) | 98.885 (-0.46 %) |
-| 10 C | 99.770 (+0.44 %) | 99.231 (-0.11 %) | 98.912 (-0.43 %) |
-| 15 C | 99.787 (+0.45 %) | 99.257 (-0.08 %) | 98.943 (-0.40 %) |
-| 20 C | 99.808 (+0.47 %) | 99.288 (-0.05 %) | 98.978 (-0.36 %) |
-| 25 C | 99.834 (+0.50 %) | 99.322 (-0.02 %) | 99.018 (-0.32 %) |
-| 27 C | 99.846 (+0.51 %) | 99.337 (+0.00 %) | 99.035 (-0.30 %) |
-| 30 C | 99.865 (+0.53 %) | 99.361 (+0.02 %) | 99.062 (-0.28 %) |
-| 35 C | 99.899 (+0.57 %) | 99.404 (+0.07 %) | 99.109 (-0.23 %) |
-| 40 C | 99.938 (+0.61 %) | 99.451 (+0.11 %) | 99.161 (-0.18 %) |
-| 45 C | 99.981 (+0.65 %) | 99.501 (+0.16 %) | 99.215 (-0.12 %) |
-| 50 C | 100.028 (+0.70 %) | 99.555 (+0.22 %) | 99.274 (-0.06 %) |
-| 55 C | 100.078 (+0.75 %) | 99.613 (+0.28 %) | 99.335 (-0.00 %) |
-| 60 C | 100.133 (+0.80 %) | 99.673 (+0.34 %) | 99.400 (+0.06 %) |
-| 65 C | 100.190 (+0.86 %) | 99.738 (+0.40 %) | 99.469 (+0.13 %) |
-| 70 C | 100.251 (+0.92 %) | 99.805 (+0.47 %) | 99.540 (+0.20 %) |
+| 0 C | 99.870 (+0.35 %) | 99.646 (+0.13 %) | 99.512 (-0.01 %) |
+| 5 C | 99.832 (+0.31 %) | 99.609 (+0.09 %) | 99.476 (-0.04 %) |
+| 10 C | 99.801 (+0.28 %) | 99.578 (+0.06 %) | 99.446 (-0.07 %) |
+| 15 C | 99.775 (+0.26 %) | 99.554 (+0.04 %) | 99.422 (-0.10 %) |
+| 20 C | 99.756 (+0.24 %) | 99.535 (+0.02 %) | 99.403 (-0.12 %) |
+| 25 C | 99.743 (+0.22 %) | 99.522 (+0.00 %) | 99.391 (-0.13 %) |
+| 27 C | 99.739 (+0.22 %) | 99.519 (+0.00 %) | 99.387 (-0.13 %) |
+| 30 C | 99.734 (+0.22 %) | 99.515 (-0.00 %) | 99.383 (-0.14 %) |
+| 35 C | 99.732 (+0.21 %) | 99.512 (-0.01 %) | 99.381 (-0.14 %) |
+| 40 C | 99.734 (+0.22 %) | 99.515 (-0.00 %) | 99.384 (-0.14 %) |
+| 45 C | 99.741 (+0.22 %) | 99.522 (+0.00 %) | 99.392 (-0.13 %) |
+| 50 C | 99.752 (+0.23 %) | 99.534 (+0.02 %) | 99.404 (-0.12 %) |
+| 55 C | 99.768 (+0.25 %) | 99.550 (+0.03 %) | 99.420 (-0.10 %) |
+| 60 C | 99.788 (+0.27 %) | 99.571 (+0.05 %) | 99.441 (-0.08 %) |
+| 65 C | 99.813 (+0.30 %) | 99.596 (+0.08 %) | 99.466 (-0.05 %) |
+| 70 C | 99.841 (+0.32 %) | 99.625 (+0.11 %) | 99.495 (-0.02 %) |
 
 ### ss_cold
 
 | Temperature | 1.50 V | 1.80 V | 1.98 V |
 |---|---|---|---|
-| 0 C | 98.767 (+0.11 %) | 98.169 (-0.50 %) | 97.813 (-0.86 %) |
-| 5 C | 98.841 (+0.18 %) | 98.251 (-0.41 %) | 97.900 (-0.77 %) |
-| 10 C | 98.919 (+0.26 %) | 98.337 (-0.33 %) | 97.992 (-0.68 %) |
-| 15 C | 99.002 (+0.35 %) | 98.428 (-0.24 %) | 98.087 (-0.58 %) |
-| 20 C | 99.088 (+0.43 %) | 98.522 (-0.14 %) | 98.185 (-0.48 %) |
-| 25 C | 99.178 (+0.53 %) | 98.620 (-0.04 %) | 98.288 (-0.38 %) |
-| 27 C | 99.215 (+0.56 %) | 98.660 (+0.00 %) | 98.329 (-0.33 %) |
-| 30 C | 99.272 (+0.62 %) | 98.721 (+0.06 %) | 98.393 (-0.27 %) |
-| 35 C | 99.370 (+0.72 %) | 98.826 (+0.17 %) | 98.502 (-0.16 %) |
-| 40 C | 99.471 (+0.82 %) | 98.934 (+0.28 %) | 98.614 (-0.05 %) |
-| 45 C | 99.576 (+0.93 %) | 99.045 (+0.39 %) | 98.729 (+0.07 %) |
-| 50 C | 99.684 (+1.04 %) | 99.159 (+0.51 %) | 98.847 (+0.19 %) |
-| 55 C | 99.795 (+1.15 %) | 99.277 (+0.63 %) | 98.968 (+0.31 %) |
-| 60 C | 99.910 (+1.27 %) | 99.397 (+0.75 %) | 99.092 (+0.44 %) |
-| 65 C | 100.027 (+1.39 %) | 99.520 (+0.87 %) | 99.219 (+0.57 %) |
-| 70 C | 100.148 (+1.51 %) | 99.647 (+1.00 %) | 99.348 (+0.70 %) |
+| 0 C | 99.819 (+0.10 %) | 99.631 (-0.09 %) | 99.519 (-0.20 %) |
+| 5 C | 99.824 (+0.10 %) | 99.637 (-0.09 %) | 99.526 (-0.20 %) |
+| 10 C | 99.835 (+0.11 %) | 99.649 (-0.07 %) | 99.537 (-0.19 %) |
+| 15 C | 99.850 (+0.13 %) | 99.665 (-0.06 %) | 99.554 (-0.17 %) |
+| 20 C | 99.871 (+0.15 %) | 99.686 (-0.04 %) | 99.576 (-0.15 %) |
+| 25 C | 99.896 (+0.17 %) | 99.712 (-0.01 %) | 99.602 (-0.12 %) |
+| 27 C | 99.907 (+0.18 %) | 99.723 (+0.00 %) | 99.613 (-0.11 %) |
+| 30 C | 99.925 (+0.20 %) | 99.742 (+0.02 %) | 99.632 (-0.09 %) |
+| 35 C | 99.959 (+0.24 %) | 99.776 (+0.05 %) | 99.667 (-0.06 %) |
+| 40 C | 99.997 (+0.27 %) | 99.814 (+0.09 %) | 99.705 (-0.02 %) |
+| 45 C | 100.038 (+0.32 %) | 99.857 (+0.13 %) | 99.748 (+0.02 %) |
+| 50 C | 100.084 (+0.36 %) | 99.903 (+0.18 %) | 99.794 (+0.07 %) |
+| 55 C | 100.134 (+0.41 %) | 99.953 (+0.23 %) | 99.845 (+0.12 %) |
+| 60 C | 100.187 (+0.46 %) | 100.006 (+0.28 %) | 99.898 (+0.18 %) |
+| 65 C | 100.243 (+0.52 %) | 100.063 (+0.34 %) | 99.955 (+0.23 %) |
+| 70 C | 100.303 (+0.58 %) | 100.123 (+0.40 %) | 100.016 (+0.29 %) |
 
 ### ff_hot
 
 | Temperature | 1.50 V | 1.80 V | 1.98 V |
 |---|---|---|---|
-| 0 C | 100.733 (+0.68 %) | 99.772 (-0.28 %) | 99.204 (-0.84 %) |
-| 5 C | 100.760 (+0.71 %) | 99.813 (-0.23 %) | 99.253 (-0.79 %) |
-| 10 C | 100.792 (+0.74 %) | 99.859 (-0.19 %) | 99.307 (-0.74 %) |
-| 15 C | 100.830 (+0.78 %) | 99.909 (-0.14 %) | 99.365 (-0.68 %) |
-| 20 C | 100.872 (+0.82 %) | 99.964 (-0.08 %) | 99.427 (-0.62 %) |
-| 25 C | 100.919 (+0.87 %) | 100.023 (-0.02 %) | 99.493 (-0.55 %) |
-| 27 C | 100.939 (+0.89 %) | 100.048 (+0.00 %) | 99.521 (-0.53 %) |
-| 30 C | 100.970 (+0.92 %) | 100.086 (+0.04 %) | 99.563 (-0.48 %) |
-| 35 C | 101.026 (+0.98 %) | 100.153 (+0.11 %) | 99.637 (-0.41 %) |
-| 40 C | 101.086 (+1.04 %) | 100.224 (+0.18 %) | 99.714 (-0.33 %) |
-| 45 C | 101.150 (+1.10 %) | 100.298 (+0.25 %) | 99.795 (-0.25 %) |
-| 50 C | 101.218 (+1.17 %) | 100.377 (+0.33 %) | 99.879 (-0.17 %) |
-| 55 C | 101.289 (+1.24 %) | 100.458 (+0.41 %) | 99.966 (-0.08 %) |
-| 60 C | 101.364 (+1.32 %) | 100.543 (+0.50 %) | 100.057 (+0.01 %) |
-| 65 C | 101.443 (+1.40 %) | 100.631 (+0.58 %) | 100.151 (+0.10 %) |
-| 70 C | 101.526 (+1.48 %) | 100.723 (+0.67 %) | 100.247 (+0.20 %) |
+| 0 C | 101.245 (+0.14 %) | 101.054 (-0.05 %) | 100.939 (-0.16 %) |
+| 5 C | 101.238 (+0.13 %) | 101.050 (-0.05 %) | 100.937 (-0.17 %) |
+| 10 C | 101.237 (+0.13 %) | 101.052 (-0.05 %) | 100.941 (-0.16 %) |
+| 15 C | 101.242 (+0.14 %) | 101.060 (-0.04 %) | 100.952 (-0.15 %) |
+| 20 C | 101.254 (+0.15 %) | 101.075 (-0.03 %) | 100.968 (-0.14 %) |
+| 25 C | 101.272 (+0.16 %) | 101.095 (-0.01 %) | 100.990 (-0.11 %) |
+| 27 C | 101.280 (+0.17 %) | 101.105 (+0.00 %) | 101.000 (-0.10 %) |
+| 30 C | 101.295 (+0.19 %) | 101.121 (+0.02 %) | 101.017 (-0.09 %) |
+| 35 C | 101.323 (+0.22 %) | 101.152 (+0.05 %) | 101.050 (-0.05 %) |
+| 40 C | 101.357 (+0.25 %) | 101.188 (+0.08 %) | 101.088 (-0.02 %) |
+| 45 C | 101.396 (+0.29 %) | 101.230 (+0.12 %) | 101.130 (+0.02 %) |
+| 50 C | 101.440 (+0.33 %) | 101.276 (+0.17 %) | 101.177 (+0.07 %) |
+| 55 C | 101.488 (+0.38 %) | 101.326 (+0.22 %) | 101.229 (+0.12 %) |
+| 60 C | 101.541 (+0.43 %) | 101.381 (+0.27 %) | 101.286 (+0.18 %) |
+| 65 C | 101.598 (+0.49 %) | 101.441 (+0.33 %) | 101.346 (+0.24 %) |
+| 70 C | 101.659 (+0.55 %) | 101.504 (+0.39 %) | 101.411 (+0.30 %) |
 
 ### Plot data
 
@@ -105,54 +104,54 @@ Frequency in kHz against temperature at 1.8 V with the code frozen, one line per
 
 ```csv
 corner,temp_c,f_khz
-tt,0,99.1939
-tt,5,99.2103
-tt,10,99.2315
-tt,15,99.2573
-tt,20,99.2877
-tt,25,99.3223
-tt,27,99.3374
-tt,30,99.3611
-tt,35,99.4040
-tt,40,99.4506
-tt,45,99.5010
-tt,50,99.5551
-tt,55,99.6126
-tt,60,99.6735
-tt,65,99.7377
-tt,70,99.8050
-ss_cold,0,98.1686
-ss_cold,5,98.2510
-ss_cold,10,98.3375
-ss_cold,15,98.4278
-ss_cold,20,98.5219
-ss_cold,25,98.6197
-ss_cold,27,98.6598
-ss_cold,30,98.7209
-ss_cold,35,98.8256
-ss_cold,40,98.9336
-ss_cold,45,99.0449
-ss_cold,50,99.1592
-ss_cold,55,99.2767
-ss_cold,60,99.3971
-ss_cold,65,99.5204
-ss_cold,70,99.6466
-ff_hot,0,99.7715
-ff_hot,5,99.8127
-ff_hot,10,99.8585
-ff_hot,15,99.9090
-ff_hot,20,99.9638
-ff_hot,25,100.0228
-ff_hot,27,100.0476
-ff_hot,30,100.0860
-ff_hot,35,100.1530
-ff_hot,40,100.2239
-ff_hot,45,100.2985
-ff_hot,50,100.3766
-ff_hot,55,100.4582
-ff_hot,60,100.5432
-ff_hot,65,100.6314
-ff_hot,70,100.7228
+tt,0,99.6458
+tt,5,99.6090
+tt,10,99.5784
+tt,15,99.5540
+tt,20,99.5354
+tt,25,99.5224
+tt,27,99.5187
+tt,30,99.5148
+tt,35,99.5124
+tt,40,99.5149
+tt,45,99.5222
+tt,50,99.5341
+tt,55,99.5505
+tt,60,99.5711
+tt,65,99.5959
+tt,70,99.6246
+ss_cold,0,99.6313
+ss_cold,5,99.6375
+ss_cold,10,99.6488
+ss_cold,15,99.6650
+ss_cold,20,99.6860
+ss_cold,25,99.7117
+ss_cold,27,99.7231
+ss_cold,30,99.7417
+ss_cold,35,99.7760
+ss_cold,40,99.8144
+ss_cold,45,99.8567
+ss_cold,50,99.9029
+ss_cold,55,99.9527
+ss_cold,60,100.0062
+ss_cold,65,100.0631
+ss_cold,70,100.1233
+ff_hot,0,101.0538
+ff_hot,5,101.0496
+ff_hot,10,101.0519
+ff_hot,15,101.0604
+ff_hot,20,101.0749
+ff_hot,25,101.0952
+ff_hot,27,101.1049
+ff_hot,30,101.1211
+ff_hot,35,101.1522
+ff_hot,40,101.1885
+ff_hot,45,101.2297
+ff_hot,50,101.2756
+ff_hot,55,101.3262
+ff_hot,60,101.3812
+ff_hot,65,101.4405
+ff_hot,70,101.5040
 ```
 
 ## Drift record
@@ -166,14 +165,14 @@ a falling edge, so every recorded period runs whole at the temperature and suppl
 The model carries no noise, so the record shows no jitter. Its period-to-period changes come from
 the temperature and supply alone, and the model holds no thermal time constant, so the sweep rate
 sets only the size of the changes between supply steps.
-The runs started from commit 4581ab9 on a clean tree (2026-12-23 17:56 UTC) and took tt 1.8 s, ss_cold 1.9 s, ff_hot 1.9 s of wall time on one core.
-Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=drift +periods=12000`, and the parameter files' SHA-1 sums begin tt c7816cea967b, ss_cold c8e1cbed0b1b, ff_hot fa937e46b531.
+The runs started from commit b7a6765 on a clean tree (2026-12-24 02:01 UTC) and took tt 1.3 s, ss_cold 1.3 s, ff_hot 1.3 s of wall time on one core.
+Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=drift +periods=12000`, and the parameter files' SHA-1 sums begin tt 69fe7befa8ee, ss_cold ddaef315fc50, ff_hot c4c26f3cc399.
 
 | Corner | Code | Periods | Covered | 27 C, 1.8 V | Worst deviation | At | Logic |
 |---|---|---|---|---|---|---|---|
-| tt | 36 | 12000 | 0.0 to 70.0 C, 1.50, 1.80, 1.98 V | 99.337 kHz | 0.92 % | period 6500, 70.00 C, 1.50 V | held |
-| ss_cold | 19 | 12000 | 0.0 to 70.0 C, 1.50, 1.80, 1.98 V | 98.660 kHz | 1.51 %, misses drift_stretch | period 6500, 70.00 C, 1.50 V | held |
-| ff_hot | 51 | 12000 | 0.0 to 70.0 C, 1.50, 1.80, 1.98 V | 100.048 kHz | 1.48 % | period 6500, 70.00 C, 1.50 V | held |
+| tt | 37 | 12000 | 0.0 to 70.0 C, 1.50, 1.80, 1.98 V | 99.519 kHz | 0.35 % | period 2000, 0.00 C, 1.50 V | held |
+| ss_cold | 20 | 12000 | 0.0 to 70.0 C, 1.50, 1.80, 1.98 V | 99.723 kHz | 0.58 % | period 6500, 70.00 C, 1.50 V | held |
+| ff_hot | 51 | 12000 | 0.0 to 70.0 C, 1.50, 1.80, 1.98 V | 101.105 kHz | 0.55 % | period 6500, 70.00 C, 1.50 V | held |
 
 The worst deviation is judged against the drift row (4.0 %) and its stretch goal (1.5 %).
 The logic column covers every recorded period. The last two columns leave out the periods that
@@ -182,9 +181,9 @@ The worst change of all falls at a supply step at every corner.
 
 | Corner | Worst period step | At | Worst step between supply steps | At |
 |---|---|---|---|---|
-| tt | 0.899 % | period 1000, 1.50 to 1.98 V at 0.00 C | 0.0003 % | period 5997 |
-| ss_cold | 0.976 % | period 1000, 1.50 to 1.98 V at 0.00 C | 0.0006 % | period 11991 |
-| ff_hot | 1.541 % | period 1000, 1.50 to 1.98 V at 0.00 C | 0.0004 % | period 5997 |
+| tt | 0.359 % | period 2500, 1.50 to 1.98 V at 0.00 C | 0.0002 % | period 11001 |
+| ss_cold | 0.301 % | period 1000, 1.50 to 1.98 V at 0.00 C | 0.0003 % | period 7522 |
+| ff_hot | 0.303 % | period 2500, 1.50 to 1.98 V at 0.00 C | 0.0003 % | period 5994 |
 
 ## Calibration of random parts
 
@@ -199,14 +198,14 @@ ss_cold and ff_hot only, so the ss_cold figure stands in at tt. The code-61 colu
 that the mapping implies at code 61 beside the measured one, as a check of one threshold error for
 every source of spread.
 The sigma figures were read from that record's run of commit 33132e8.
-The runs started from commit 4581ab9 on a clean tree (2026-12-23 17:56 UTC) and took tt 3.1 s, ss_cold 4.0 s, ff_hot 2.9 s of wall time on one core.
-Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=mismatch +sigma_pct=3.223 +parts=100 +seed=1`, and the parameter files' SHA-1 sums begin tt c7816cea967b, ss_cold c8e1cbed0b1b, ff_hot fa937e46b531.
+The runs started from commit b7a6765 on a clean tree (2026-12-24 02:01 UTC) and took tt 1.9 s, ss_cold 2.1 s, ff_hot 1.8 s of wall time on one core.
+Each corner ran `vvp -n build/records/model_records_tb.vvp +params=model/params/CORNER.txt +record=mismatch +sigma_pct=3.223 +parts=100 +seed=1`, and the parameter files' SHA-1 sums begin tt 69fe7befa8ee, ss_cold ddaef315fc50, ff_hot c4c26f3cc399.
 
 | Corner | Operating point | Sigma at code 2 | Period at code 2 | dT/dV | sigma_dv | Implied sigma at code 61 | Measured at code 61 |
 |---|---|---|---|---|---|---|---|
-| tt | 27 C, 1.80 V | 3.223 % (ss_cold, standing in) | 6.6635 us | 0.03043 us/mV | 7.058 mV | 1.354 % | 1.969 % (ss_cold) |
-| ss_cold | 0 C, 1.50 V | 3.223 % (ss_cold) | 8.4468 us | 0.04102 us/mV | 6.636 mV | 1.381 % | 1.969 % (ss_cold) |
-| ff_hot | 70 C, 1.98 V | 1.999 % (ff_hot) | 4.9934 us | 0.02132 us/mV | 4.681 mV | 0.810 % | 1.287 % (ff_hot) |
+| tt | 27 C, 1.80 V | 3.223 % (ss_cold, standing in) | 6.4779 us | 0.03274 us/mV | 6.377 mV | 1.329 % | 1.969 % (ss_cold) |
+| ss_cold | 0 C, 1.50 V | 3.223 % (ss_cold) | 8.2181 us | 0.04313 us/mV | 6.141 mV | 1.357 % | 1.969 % (ss_cold) |
+| ff_hot | 70 C, 1.98 V | 1.999 % (ff_hot) | 4.8617 us | 0.02335 us/mV | 4.163 mV | 0.795 % | 1.287 % (ff_hot) |
 
 At ss_cold and ff_hot the implied sigma at code 61 lies below the measured one. Part of the
 measured spread (currents, capacitance, ladder) scales with the period instead of adding to the
@@ -222,8 +221,8 @@ calibrated frequency is timed over 8 periods. The error is signed, from 100 kHz.
 
 | Corner | Parts | Failed | Error mean | Error sigma | Worst error | Codes | Beyond the row | No cover | Least cover | Code 2 sigma/mean of the parts |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | 0 | +0.019 % | 0.465 % | 0.864 % (part 100) | 31 to 39 | 0 (cal_typical, 1.5 %) | 0 | 34.89 kHz (part 2) | 3.332 % |
-| ss_cold | 100 | 0 | -0.181 % | 0.317 % | 0.692 % (part 59) | 11 to 23 | 0 (cal_corners, 2.0 %) | 0 | 8.51 kHz (part 52) | 3.332 % |
-| ff_hot | 100 | 0 | +0.211 % | 0.558 % | 1.183 % (part 78) | 50 to 52 | 0 (cal_corners, 2.0 %) | 0 | 17.26 kHz (part 2) | 2.061 % |
+| tt | 100 | 0 | -0.093 % | 0.461 % | 0.863 % (part 61) | 33 to 40 | 0 (cal_typical, 1.5 %) | 0 | 34.26 kHz (part 2) | 3.332 % |
+| ss_cold | 100 | 0 | -0.237 % | 0.350 % | 0.889 % (part 44) | 13 to 25 | 0 (cal_corners, 2.0 %) | 0 | 11.53 kHz (part 52) | 3.332 % |
+| ff_hot | 100 | 0 | +0.177 % | 0.544 % | 1.269 % (part 93) | 50 to 53 | 0 (cal_corners, 2.0 %) | 0 | 16.57 kHz (part 2) | 2.061 % |
 
 No part failed, lacked cover or lay beyond its row.
