@@ -11,7 +11,7 @@ wire loads of `cells/runrc_analog.spice` between them.
 - `make mismatch-record`: signoff sim ended with exit 1, see build/records/mismatch/run.log
 - mismatch at ss_cold: values.csv holds no record_spread_code2
 - mismatch at ss_cold: values.csv holds no record_spread_code61
-- mismatch at ff_hot, sample 18 failed: mismatch.tcl: measurement failed: freq.py: error: runt on the clock at 58.914 us, 1.0 ns wide
+- mismatch at ff_hot, sample 20 failed: mismatch.tcl: measurement failed: freq.py: error: runt on the clock at 59.421 us, 1.0 ns wide
 - mismatch at ff_hot: values.csv holds no record_spread_code2
 - mismatch at ff_hot: values.csv holds no record_spread_code61
 
@@ -20,42 +20,42 @@ wire loads of `cells/runrc_analog.spice` between them.
 Each sample runs the whole circuit with its own fixed seed, code 2 and then code 61 in one transient.
 Cover is the margin from 100 kHz to the nearer of the two frequencies. Every sample must hold
 at least 0.0 kHz, the bound of the mismatch_cover row, which record_cover applies at both corners.
-The run was `signoff sim records/runrc_records.toml mismatch --corner ss_cold,ff_hot -j 4 --out build/records/mismatch/run`, from commit 33132e8 on a clean tree (2026-12-23 12:50 UTC),
-and took 1271 s of wall time on 4 cores.
+The run was `signoff sim records/runrc_records.toml mismatch --corner ss_cold,ff_hot -j 4 --out build/records/mismatch/run`, from commit 4102b8b on a clean tree (2026-12-24 01:28 UTC),
+and took 1113 s of wall time on 4 cores.
 
 | Corner | Samples | Failed | Code 2 mean | Code 2 sigma/mean | Code 61 mean | Code 61 sigma/mean | Worst cover | Worst sample |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 40 | 0 | 118.06 kHz | 3.223 % (own, 40 samples) | 51.25 kHz | 1.969 % (own, 40 samples) | 6.62 kHz | 19 |
-| ff_hot | 40 | 1 | 199.73 kHz | 1.999 % (own, 39 samples) | 82.95 kHz | 1.287 % (own, 39 samples) | 14.81 kHz | 22 |
+| ss_cold | 40 | 0 | 120.80 kHz | 3.357 % (own, 40 samples) | 51.72 kHz | 1.832 % (own, 40 samples) | 10.64 kHz | 26 |
+| ff_hot | 40 | 1 | 204.29 kHz | 2.119 % (own, 39 samples) | 83.16 kHz | 1.251 % (own, 39 samples) | 14.97 kHz | 30 |
 
 The sigma/mean columns are signoff's statistic (rows record_spread_code2 and record_spread_code61),
 or, marked own, the sample standard deviation over the samples that ran, computed by tools/records.tcl
 where a failed sample left signoff's statistic out. The sample with the least cover at each corner:
 
-- ss_cold, sample 19: 106.62 kHz at code 2, 48.31 kHz at code 61, cover 6.62 kHz.
-- ff_hot, sample 22: 208.52 kHz at code 2, 85.19 kHz at code 61, cover 14.81 kHz.
+- ss_cold, sample 26: 110.64 kHz at code 2, 49.81 kHz at code 61, cover 10.64 kHz.
+- ff_hot, sample 30: 215.25 kHz at code 2, 85.03 kHz at code 61, cover 14.97 kHz.
 
 ## Drift with the code frozen
 
 Each sample finds its code nearest 100 kHz at 27 C and 1.8 V, freezes it, and steps the supply from 1.5 to 1.98 V at 0, 27 and 70 C.
 The drift row allows at most 4.0 % and its stretch goal at most 1.5 %.
-The run was `signoff sim records/runrc_records.toml drift --corner tt,ss_cold -j 6 --out build/records/drift/run`, from commit fee1ead on a clean tree (2026-12-23 14:29 UTC),
-and took 1110 s of wall time on 6 cores.
+The run was `signoff sim records/runrc_records.toml drift --corner tt,ss_cold -j 5 --out build/records/drift/run`, from commit 4102b8b with uncommitted changes to doc/records.md (2026-12-24 01:46 UTC),
+and took 961 s of wall time on 5 cores.
 
 | Corner | Sample | Frozen code | Drift |
 |---|---|---|---|
-| tt | nominal | 36 | 1.23 % |
-| tt | 1 | 37 | 0.98 % |
-| tt | 2 | 35 | 1.23 % |
-| tt | 3 | 35 | 1.35 % |
-| tt | 4 | 35 | 1.36 % |
-| ss_cold | nominal | 18 | 1.83 % |
-| ss_cold | 1 | 19 | 1.44 % |
-| ss_cold | 2 | 18 | 1.87 % |
-| ss_cold | 3 | 17 | 1.77 % |
-| ss_cold | 4 | 17 | 1.77 % |
+| tt | nominal | 37 | 0.76 % |
+| tt | 1 | 36 | 0.89 % |
+| tt | 2 | 37 | 0.79 % |
+| tt | 3 | 36 | 1.11 % |
+| tt | 4 | 39 | 0.61 % |
+| ss_cold | nominal | 20 | 1.28 % |
+| ss_cold | 1 | 19 | 1.33 % |
+| ss_cold | 2 | 20 | 1.36 % |
+| ss_cold | 3 | 19 | 1.66 % |
+| ss_cold | 4 | 23 | 0.81 % |
 
-- tt, over the samples: mean 1.23 %, sigma 0.18 %, worst 1.36 % (sample 4).
-- ss_cold, over the samples: mean 1.71 %, sigma 0.19 %, worst 1.87 % (sample 2).
+- tt, over the samples: mean 0.85 %, sigma 0.21 %, worst 1.11 % (sample 3).
+- ss_cold, over the samples: mean 1.29 %, sigma 0.35 %, worst 1.66 % (sample 3).
 
-The stretch goal of the drift row is not met at ss_cold nominal (1.83 %), ss_cold sample 2 (1.87 %), ss_cold sample 3 (1.77 %), ss_cold sample 4 (1.77 %). It gates nothing.
+The stretch goal of the drift row is not met at ss_cold sample 3 (1.66 %). It gates nothing.
