@@ -13,8 +13,10 @@ bench::main {
     }
     # Four law periods a code, 1.4 times over for the slow corner, hold at
     # least four rises at code 61 down to 47 kHz. The last two periods of
-    # each slot are measured, 45 us or more after the code change.
-    set settle 60e-6
+    # each slot are measured, 45 us or more after the code change. Code 2's
+    # slot ends 50 us plus its four periods after the supply ramp starts; a
+    # 60 us start moved the 20 covers at ss_cold by -0.22 to +0.14 kHz.
+    set settle 50e-6
     set low_end [expr {$settle + 4.0 / [bench::law 2] * 1.4}]
     set stop [expr {$low_end + 4.0 / [bench::law 61] * 1.4}]
     set steps [list {0 2} [list $low_end 61]]

@@ -272,7 +272,11 @@ simulation; a figure in the test column names the bench that made it.
        (C_eff 0.16 to 0.18 pF higher, the wire on vc) gives 7.3, 6.0 and
        8.5 %, the crossings (wire inside the comparators) 9.0, 9.4 and
        7.7 %, the turns' jumps -1.5, -0.8 and -2.0 %, leaving 0.2 to 0.5 %.
-       ``ladder_dc`` at every corner in CI.
+       ``ladder_dc`` at every corner in CI, and at 70 C and 1.5 V in
+       ``make crossings`` of 4102b8b (``doc/crossings.md``): at
+       ff_hot_lowvdd and sf_hot_lowvdd the top tap keeps 0.52 and 0.50 V of
+       headroom, every tap is reached in order, and the tree's worst DC
+       error is 3.6 and 4.1 uV.
    * - 26
      - The crossing delay was a fifth of the period, and T_D fell with
        temperature faster than R2 rose.
