@@ -31,28 +31,28 @@ supply range is 1.5 to 1.98 V and the temperature range 0 to 70 C.
 ## Figures
 
 The datasheet is `doc/datasheet.md`. The figures below come from the
-clean-clone `.ci/run` of commit c966bea (8 cores, 1,371 s of wall time and
-7,984 s of CPU time, exit 0), which gave SIGNOFF PASS for both
+clean-clone `.ci/run` of commit 62c892d (8 cores, 1,618 s of wall time and
+8,303 s of CPU time, exit 0), which gave SIGNOFF PASS for both
 `signoff/runrc.toml` and `signoff/runrc_core.toml`. The stretch rows are
 printed there and gate nothing. Every analog row simulates the extracted
-runrc_core with ptat, the followers and the latch as schematics, except
-the phase margins, which are schematic.
+runrc_core with ptat, the followers and the latch as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cal_typical, cal_corners | 1.5 %, 2 % | 0.53 %, code 36 | 0.76 %, code 18 | 0.39 %, code 52 |
-| start_time | 200 us | 35.2 us | 46.0 us | 28.1 us |
-| drift (stretch 1.5 %) | 4 % | 1.23 % | 1.83 % | 0.98 % |
-| trim_monotonic, trim_step | 0, 2 kHz | 1.21 to 1.87 kHz | | |
-| mismatch_cover, 20 seeds | 0 kHz | | 6.61 kHz | |
-| mismatch_cover_lowrc (own row), 20 seeds | 0 kHz | | 15.99 kHz | |
-| supply_current, logic idle (stretch 1.5 uA) | 3 uA | 1.53 uA | | |
-| model_agreement | 1 % | 0.008 % | 0.38 % | 0.09 % |
-| ramp_balance (own row) | 5 % | 1.33 % | 2.53 % | 0.02 % |
-| follower_hi_pm, follower_lo_pm | 60 deg | 68.4, 73.0 | 71.2, 77.7 | 64.9, 69.0 |
-| ptat_loop_pm | 60 deg | 88.8 | 89.0 | 88.7 |
-| ptat_start | 50 us | 31.8 us | 35.5 us | 27.5 us |
-| core_start (`runrc_core.toml`) | 200 us | 37.5 us | 48.5 us | 30.0 us |
+| cal_typical, cal_corners | 1.5 %, 2 % | 0.62 %, code 37 | 0.43 %, code 20 | 0.02 %, code 52 |
+| start_time | 200 us | 36.4 us | 47.7 us | 28.9 us |
+| drift (stretch 1.5 %) | 4 % | 0.76 % | 1.28 % | 0.63 % |
+| trim_monotonic, trim_step | 0, 2 kHz | 1.18 to 1.95 kHz | | |
+| mismatch_cover, 20 seeds | 0 kHz | | 17.41 kHz | |
+| mismatch_cover_lowrc (own row), 20 seeds | 0 kHz | | 15.15 kHz | |
+| supply_current, logic idle (stretch 1.5 uA) | 3 uA | 1.392 uA | | |
+| model_agreement | 1 % | 0.18 % | 0.13 % | 0.45 % |
+| ramp_balance (own row) | 5 % | 1.98 % | 2.81 % | 0.72 % |
+| clean_clock_ff (own row), runts | 0 | | | 0 in 9 periods |
+| follower_hi_pm, follower_lo_pm | 60 deg | 68.2, 73.2 | 70.5, 77.6 | 65.1, 69.4 |
+| ptat_loop_pm | 60 deg | 88.6 | 88.7 | 88.6 |
+| ptat_start | 50 us | 31.5 us | 35.5 us | 28.8 us |
+| core_start (`runrc_core.toml`) | 200 us | 38.6 us | 50.0 us | 30.7 us |
 | logic_bench, logic_reset, cal_pause | 0 | 0, 0, 0 | | |
 | flow_setup, flow_hold, flow_route | 0 | 118.3 ns, 0.206 ns, 0 | | |
 
@@ -64,18 +64,27 @@ layout script (LVS).
 
 Out of CI, with their own records:
 
-- `doc/model_records.md` (`make model-records`): the real-number model under
-  runrc_cal in Icarus on the parameters of `model/params/`. The code found
-  at 27 C drifts at most 0.92, 1.51 and 1.48 % at tt, ss_cold and ff_hot,
-  a 12,000-period record with the temperature swept and the supply stepped
-  gives the same worst figures, and 100 random parts per corner calibrate
-  within 0.86, 0.69 and 1.18 %. These are the model's figures.
-- `doc/records.md` (`make mismatch-record`, `make drift-record`): 40 fixed
-  seeds at ss_cold and ff_hot, extracted core. The untrimmed frequency's
-  sigma at code 2 is 3.22 % at ss_cold and 2.00 % at ff_hot, against a
-  3 % budget.
-- `doc/crossings.md` (`make crossings`): each block's shortest bench at the
-  five crossings of the ranges. No run failed and no figure missed its row.
+- `doc/drawn_gap.md` (`make drawn-gap`, runs of 52fa15b): the whole circuit
+  at code 32 on the schematic core and on the extracted one. The drawn core
+  runs 13.2, 13.0 and 12.8 % slower at tt, ss_cold and ff_hot, its period
+  longer by the wire on vc (6.0 to 8.5 points) and inside the comparators
+  (7.7 to 9.4 points), less what the jumps at the turns save (0.8 to 2.0
+  points).
+- `doc/model_records.md` (`make model-records` of b7a6765): the real-number
+  model under runrc_cal in Icarus on the parameters of `model/params/`. The
+  code found at 27 C drifts at most 0.35, 0.58 and 0.55 % at tt, ss_cold
+  and ff_hot on the model, against 0.76, 1.28 and 0.63 % on the extracted
+  circuit (drift row above): the model's linear temperature and supply
+  terms do not follow the circuit. These are the model's figures.
+- `doc/records.md` (`make mismatch-record`, `make drift-record`, from
+  4102b8b): 40 fixed seeds at ss_cold and ff_hot, extracted core. The
+  untrimmed frequency's sigma at code 2 is 3.36 % at ss_cold and 2.12 % at
+  ff_hot, against a 3 % budget; sample 20 at ff_hot failed on runts of the
+  solver (`doc/failures.md`). The frozen-code drift over four seeds and the
+  nominal part is at most 1.11 % at tt and 1.66 % at ss_cold.
+- `doc/crossings.md` (`make crossings` of 4102b8b): each block's shortest
+  bench at the five crossings of the ranges. No run failed and no figure
+  missed its row.
 
 Rows and parts still open are in `signoff/pending`, which `make test`
 prints: the budget of the untrimmed spread, the crossings' share of the
@@ -118,6 +127,7 @@ simulations run at once):
     make mismatch-record CORES=8  # doc/records.md, 40 seeds at ss_cold and ff_hot
     make drift-record CORES=8     # doc/records.md, 4 seeds at tt and ss_cold
     make model-params CORES=3     # model/params/, the model's parameters at three corners
+    make drawn-gap CORES=6        # doc/drawn_gap.md, code 32 on the schematic and the extracted core
     make model-records            # doc/model_records.md, records on the model
     make layout_plot              # doc/plots/runrc_core.png
 
@@ -135,7 +145,7 @@ simulations run at once):
 | `tests/` | unit tests of `freq.py`, the directed Icarus testbench of `runrc_cal`, `run.tcl`, which runs both, the testbench of `runrc_cal` around the real-number model, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations `runrc.toml` and `runrc_core.toml`, the locked limits and the open items |
 | `records/` | the configuration of the out-of-CI runs: the five crossing corners, the offset rows and the seeded records |
-| `doc/` | the design review table, the design failures met, the crossing and record results, and the plots |
+| `doc/` | the datasheet, the design review table, the design failures met, the crossing, record and model-record results, the schematic against the drawn core, and the plots |
 
 ## Blocks
 

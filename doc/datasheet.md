@@ -59,34 +59,36 @@ OpenROAD flow on sky130_fd_sc_hd.
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone `.ci/run` of commit c966bea
-(exit 0, SIGNOFF PASS, with the stretch rows printed), unless the source
-column says otherwise. Min and max are over the three corners: tt (1.8 V,
-27 C), ss_cold (ss, high R and C, 1.5 V, 0 C) and ff_hot (ff, low R and C,
-1.98 V, 70 C). "Extracted" means the extracted runrc_core with ptat, the
-followers and the latch as schematics. The calibration and drift rows run
-the whole circuit with runrc_cal co-simulated through d_cosim.
+The figures below come from the clean-clone `.ci/run` of commit 62c892d
+(exit 0, SIGNOFF PASS for both configurations, with the stretch rows
+printed), unless the source column says otherwise. Min and max are over the
+three corners: tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.5 V, 0 C) and
+ff_hot (ff, low R and C, 1.98 V, 70 C). "Extracted" means the extracted
+runrc_core with ptat, the followers and the latch as schematics. The
+calibration and drift rows run the whole circuit with runrc_cal
+co-simulated through d_cosim.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Calibrated frequency | 99.24 kHz | 99.47 kHz | 99.61 kHz | | startup_cal, extracted |
-| Calibrated error from 100 kHz | 0.39 % | 0.53 % | 0.76 % | 1.5 % at tt, 2 % | startup_cal, extracted |
-| Calibrated code | 18 | 36 | 52 | | startup_cal, extracted |
-| Start-up time from a 20 us supply ramp | 28.1 us | 35.2 us | 46.0 us | 200 us | startup_cal, extracted |
-| cal_done after the start of the ramp | 683 us | 757 us | 799 us | | startup_cal, extracted |
-| Drift, code frozen at 27 C and 1.8 V, 0 to 70 C and 1.5 to 1.98 V | 0.98 % | 1.23 % | 1.83 % | 4 % (stretch 1.5 %) | drift, extracted |
-| Trim range, code 0 to code 63 | | 152.6 to 61.4 kHz | | | trim, extracted |
-| Trim step | 1.21 kHz | | 1.87 kHz | 2 kHz, monotonic | trim, extracted |
-| Supply current, running, logic idle | | 1.53 uA | | 3 uA (stretch 1.5 uA) | supply, extracted, logic on the kit's cells |
-| Untrimmed cover of 100 kHz, codes 2 and 61, 20 seeds at ss_cold | 6.61 kHz | | | 0 kHz | mismatch, extracted |
-| The same with low R and C at ss_cold | 15.99 kHz | | | 0 kHz | mismatch_lowrc, extracted |
-| Untrimmed frequency sigma at code 2 | | | 3.22 % (ss_cold) | 3 % budget, missed | `make mismatch-record`, 40 seeds, extracted |
-| Crossing delays t_hi, t_lo at code 32 | 0.26, 0.38 us | 0.45, 0.54 us | 0.65, 0.75 us | | ramp, extracted |
-| Charge and discharge slope difference | 0.02 % | 1.33 % | 2.53 % | 5 % | ramp, extracted |
-| follower_hi phase margin | 64.9 deg | 68.4 deg | 71.2 deg | 60 deg | follower_ac, schematic |
-| follower_lo phase margin | 69.0 deg | 73.0 deg | 77.7 deg | 60 deg | follower_ac, schematic |
-| PTAT loop phase margin | 88.7 deg | 88.8 deg | 89.0 deg | 60 deg | ptat_ac, schematic |
-| PTAT start-up to within 2 % | 27.5 us | 31.8 us | 35.5 us | 50 us | ptat_start, extracted core as load |
+| Calibrated frequency | 99.38 kHz | 99.38 kHz | 100.02 kHz | | startup_cal, extracted |
+| Calibrated error from 100 kHz | 0.02 % | 0.62 % | 0.62 % | 1.5 % at tt, 2 % | startup_cal, extracted |
+| Calibrated code | 20 | 37 | 52 | | startup_cal, extracted |
+| Start-up time from a 20 us supply ramp | 28.9 us | 36.4 us | 47.7 us | 200 us | startup_cal, extracted |
+| cal_done after the start of the ramp | 679 us | 747 us | 788 us | | startup_cal, extracted |
+| Drift, code frozen at 27 C and 1.8 V, 0 to 70 C and 1.5 to 1.98 V | 0.63 % | 0.76 % | 1.28 % | 4 % (stretch 1.5 %) | drift, extracted |
+| Trim range, code 0 to code 63 | | 157.4 to 61.6 kHz | | | trim, extracted |
+| Trim step | 1.18 kHz | | 1.95 kHz | 2 kHz, monotonic | trim, extracted |
+| Supply current, running, logic idle | | 1.392 uA | | 3 uA (stretch 1.5 uA) | supply, extracted, logic on the kit's cells |
+| Untrimmed cover of 100 kHz, codes 2 and 61, 20 seeds at ss_cold | 17.41 kHz | | | 0 kHz | mismatch, extracted |
+| The same with low R and C at ss_cold | 15.15 kHz | | | 0 kHz | mismatch_lowrc, extracted |
+| Untrimmed frequency sigma at code 2 | | | 3.36 % (ss_cold) | 3 % budget, missed | `make mismatch-record` of 4102b8b, 40 seeds, extracted |
+| Crossing delays t_hi, t_lo at code 32 | 0.30, 0.33 us | 0.49, 0.46 us | 0.66, 0.63 us | | ramp, extracted |
+| Charge and discharge slope difference | 0.72 % | 1.98 % | 2.81 % | 5 % | ramp, extracted |
+| follower_hi phase margin | 65.1 deg | 68.2 deg | 70.5 deg | 60 deg | follower_ac, follower schematic, extracted core as load |
+| follower_lo phase margin | 69.4 deg | 73.2 deg | 77.6 deg | 60 deg | follower_ac, follower schematic, extracted core as load |
+| PTAT loop phase margin | 88.6 deg | 88.6 deg | 88.7 deg | 60 deg | ptat_ac, ptat schematic, extracted core as load |
+| PTAT start-up to within 2 % | 28.8 us | 31.5 us | 35.5 us | 50 us | ptat_start, extracted core as load |
+| Runts on clk_out, mismatch sample 18 at ff_hot, code 2 | | | 0 | 0 | clean_clock, extracted |
 
 No jitter figure is given. ngspice has no periodic noise analysis and its
 devices are silent in transient, and no estimate from .noise has been made.
@@ -143,8 +145,8 @@ stopped.
 |---|---|
 | Supply ramp 0 to 1.8 V | 0 to 20 us |
 | rst_n released (bench) | 30 us |
-| First 8 periods within 2 % of each other | 35.2 us |
-| cal_done | 757 us |
+| First 8 periods within 2 % of each other | 36.4 us |
+| cal_done | 747 us |
 
 Any state that waits for osc also counts reference cycles, and 512 cycles
 with no osc edge end it as too slow, so a dead oscillator still finishes
@@ -171,14 +173,14 @@ derate, with 0 routing violations.
 
 The logic bench runs runrc_cal around the real-number model with the
 parameters of each corner: 144 checks, none failing, and no output unknown
-at the release of rst_n or at any reference edge after it (408,058
+at the release of rst_n or at any reference edge after it (405,486
 samples).
 
 ## Area
 
 | Block | Area | Source |
 |---|---|---|
-| runrc_core (ladder, ramp, comp_hi, comp_lo) | 53,772 um2 | `signoff/runrc_core.toml`, layout |
+| runrc_core (ladder, ramp, comp_hi, comp_lo) | 47,641 um2 | `signoff/runrc_core.toml`, layout |
 | runrc_cal | 7,158 um2 die, 2,965 um2 of cells | flow bench |
 | ptat, followers, latch | not drawn | |
 
@@ -197,24 +199,29 @@ capacitance on vc with both comparator inputs, switches and wire, t_hi
 and t_lo the delays from each crossing to the latch output at the ramp's own
 slope, and j_up and j_dn the jumps of vc where the charge and the discharge
 start, when the ramp's inner nodes share their charge with vc. The jumps
-are held over temperature and supply. Temperature and supply enter through linear coefficients taken from
-runs at 0 and 70 C and at 1.5 and 1.98 V. The parameter files of the three
+are held over temperature and supply. Temperature and supply enter
+through linear coefficients taken from runs at 0 and 70 C and at 1.5 and
+1.98 V. The parameter files of the three
 corners are in model/params/ (`make model-params`). The model has no noise.
 
-| Corner | C_eff | I_up | I_dn | t_hi | t_lo | dV at code 32 | Model at code 32 | Transistors | Difference (limit 1 %) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.468 pF | 163.3 nA | 161.1 nA | 0.455 us | 0.540 us | 0.2470 V | 105.22 kHz | 105.21 kHz | 0.008 % |
-| ss_cold | 2.723 pF | 134.4 nA | 131.1 nA | 0.652 us | 0.752 us | 0.2222 V | 83.87 kHz | 83.55 kHz | 0.38 % |
-| ff_hot | 2.220 pF | 208.2 nA | 208.2 nA | 0.256 us | 0.377 us | 0.2809 V | 137.83 kHz | 137.71 kHz | 0.09 % |
+| Corner | C_eff | I_up | I_dn | t_hi | t_lo | j_up | j_dn | dV at code 32 | Model at code 32 | Transistors | Difference (limit 1 %) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.460 pF | 151.7 nA | 148.8 nA | 0.491 us | 0.463 us | 6.6 mV | -0.4 mV | 0.2296 V | 107.23 kHz | 107.04 kHz | 0.18 % |
+| ss_cold | 2.717 pF | 127.8 nA | 124.3 nA | 0.664 us | 0.627 us | 4.3 mV | -1.8 mV | 0.2128 V | 85.42 kHz | 85.31 kHz | 0.13 % |
+| ff_hot | 2.212 pF | 190.2 nA | 188.9 nA | 0.297 us | 0.328 us | 7.4 mV | 2.1 mV | 0.2567 V | 140.22 kHz | 139.60 kHz | 0.45 % |
 
 The model bench of the same run takes these from block runs of the
 extracted core at the corner and compares the model in Icarus with the
-whole circuit at code 32. On the model (`doc/model_records.md`), the code
-found at 27 C drifts at most 0.92, 1.51 and 1.48 % over 0 to 70 C and 1.5
-to 1.98 V at tt, ss_cold and ff_hot, and 100 random parts per corner drawn
-from the measured untrimmed sigma all calibrate within 0.86, 0.69 and
-1.18 %. The model's drift differs from the extracted circuit's by up to
-0.5 points.
+whole circuit at code 32; dV is the settled swing plus the kick seen in
+the ramp run. On the model (`doc/model_records.md`, `make model-records`
+of b7a6765), the code found at 27 C drifts at most 0.35, 0.58 and 0.55 %
+over 0 to 70 C and 1.5 to 1.98 V at tt, ss_cold and ff_hot, and 100 random
+parts per corner drawn from the measured untrimmed sigma all calibrate
+within 0.86, 0.89 and 1.27 %. The extracted circuit drifts 0.76, 1.28 and
+0.63 % (drift row above), so the model's drift reads up to 0.7 points low
+at ss_cold: its linear temperature and supply terms do not follow the
+circuit, and away from code 32 it has not been held against the circuit
+since the turn jumps were added.
 
 ## Curves
 
@@ -233,8 +240,10 @@ the `.ci/run` above (extracted core), the layout by `make layout_plot`.
 
 ## Not met
 
-- Drift stretch goal of 1.5 %: 1.83 % at ss_cold.
-- Supply stretch goal of 1.5 uA: 1.53 uA at tt.
-- Untrimmed sigma budget of 3 % at ss_cold: 3.22 %, after three recorded
-  attempts (`doc/failures.md`).
-- Core area goal of 0.02 mm2: 0.054 mm2.
+- Untrimmed sigma budget of 3 % at ss_cold: 3.36 % (`make mismatch-record`
+  of 4102b8b), after three recorded attempts (`doc/failures.md`).
+- Crossing delays' share of 12 % of the period: 17.5 to 22.1 % ("Crossing
+  delay and kick-back" above).
+- Core area goal of 0.02 mm2: 0.048 mm2.
+- Mismatch sample 20 at ff_hot shows runts of the solver with the benches'
+  10 ns step; a 1 ns step with reltol 1e-4 shows none (`doc/failures.md`).

@@ -255,6 +255,16 @@ extracted runrc_core, as each note says.
 
 ## Whole circuit
 
+- **Both stretch rows missed on the first drawn core.** The clean-clone
+  `.ci/run` of c966bea read drift 1.83 % at ss_cold (stretch 1.5 %) and a
+  supply current of 1.53 uA at tt (stretch 1.5 uA). The largest supply term
+  of the drift was follower_hi's offset, which followed vdd (0.55 to 3.63 mV
+  of the followers' combined offset from 1.5 to 1.98 V), and ptat's vbn leg
+  drew a full unit. follower_hi's inputs are now self-cascodes and the vbn
+  leg is half a unit: drift 0.76, 1.28 and 0.63 % at tt, ss_cold and ff_hot
+  and 1.392 uA at tt in the clean-clone `.ci/run` of 62c892d, extracted
+  core, so both rows are met at the first attempt each. The drift record of
+  4102b8b still has one seed above 1.5 % at ss_cold (sample 3, 1.66 %).
 - **Maximum time step.** With a 200 ns maximum step the whole circuit ran
   7 % fast (158.7 kHz against 147.5 kHz at code 0, tt), trapezoidal or Gear,
   because the comparators' internal nodes hold less charge than ngspice's
