@@ -33,12 +33,12 @@ save vdd clk_out i(Vsupply)
 * The same 10 ns step as every whole-circuit bench, because a longer one lets
 * the latch take a spurious flip. The logic's 3,400 idle transistors make each
 * step about twenty times as costly, so the current is averaged over two whole
-* periods from the third rise, once ptat and the followers have settled: at
-* tt that reads 1.3929 uA against 1.3918 uA from the fourth rise.
-tran 10n 75u 0 10n
+* periods from the second rise, once ptat has settled within 2 %: at tt that
+* reads 1.3941 uA against 1.3929 and 1.3918 uA from the third and the fourth.
+tran 10n 65u 0 10n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran t_first when v(clk_out)=$&half rise=3
-meas tran t_last when v(clk_out)=$&half rise=5
+meas tran t_first when v(clk_out)=$&half rise=2
+meas tran t_last when v(clk_out)=$&half rise=4
 meas tran i_mean avg i(Vsupply) from=t_first to=t_last
 let idd_ua = -i_mean * 1e6
 let f_khz = 2 / (t_last - t_first) / 1e3
