@@ -350,7 +350,7 @@ simulation; a figure in the test column names the bench that made it.
        from the extraction (8.2 fF on vh and 22.7 fF on vl inside the
        core).
      - ``follower_ac`` at every corner in CI, extracted core (clean-clone
-       ``.ci/run`` of 62c892d): follower_hi 68.2, 70.5 and 65.1 deg,
+       ``.ci/run`` of 28e9fcf): follower_hi 68.2, 70.5 and 65.1 deg,
        follower_lo 73.2, 77.6 and 69.4 deg at tt, ss_cold and ff_hot; at the
        five crossings (``make crossings`` of 4102b8b) at least 65.3 and
        70.2 deg.
@@ -363,9 +363,9 @@ simulation; a figure in the test column names the bench that made it.
        measured periods. The ramp's reference leg and dump hold are
        unchanged.
      - ``supply`` at tt, extracted core of acd8405: 1.391 uA (1.361 uA on
-       the schematic), against 1.53 uA before; 1.392 uA averaged from the
-       third rise in the clean-clone ``.ci/run`` of 62c892d. ptat_start gives ptat 461 nA
-       at tt.
+       the schematic), against 1.53 uA before; 1.393 uA averaged from the
+       second rise in the clean-clone ``.ci/run`` of 28e9fcf. ptat_start
+       gives ptat 461 nA at tt.
    * - 34
      - A mismatch sample at ff_hot put runts on clk_out at comp_lo's
        decisions.
@@ -376,7 +376,7 @@ simulation; a figure in the test column names the bench that made it.
      - The own row clean_clock_ff (``clean_clock`` bench, mismatch sample 18
        at ff_hot, code 2, 30 to 80 us): 5 runts on the extracted core of
        1c03685, none on the present core (0 runts in 9 periods in the
-       clean-clone ``.ci/run`` of 62c892d). On the present draw sample 20 at
+       clean-clone ``.ci/run`` of 28e9fcf). On the present draw sample 20 at
        ff_hot shows the same runts in ``make mismatch-record``, and none with
        a 1 ns step and reltol 1e-4; it stands in ``signoff/pending``
        (solver_runts).

@@ -31,8 +31,8 @@ supply range is 1.5 to 1.98 V and the temperature range 0 to 70 C.
 ## Figures
 
 The datasheet is `doc/datasheet.md`. The figures below come from the
-clean-clone `.ci/run` of commit 62c892d (8 cores, 1,618 s of wall time and
-8,303 s of CPU time, exit 0), which gave SIGNOFF PASS for both
+clean-clone `.ci/run` of commit 28e9fcf (8 cores, 1,729 s of wall time and
+9,009 s of CPU time, exit 0), which gave SIGNOFF PASS for both
 `signoff/runrc.toml` and `signoff/runrc_core.toml`. The stretch rows are
 printed there and gate nothing. Every analog row simulates the extracted
 runrc_core with ptat, the followers and the latch as schematics.
@@ -45,7 +45,7 @@ runrc_core with ptat, the followers and the latch as schematics.
 | trim_monotonic, trim_step | 0, 2 kHz | 1.18 to 1.95 kHz | | |
 | mismatch_cover, 20 seeds | 0 kHz | | 17.41 kHz | |
 | mismatch_cover_lowrc (own row), 20 seeds | 0 kHz | | 15.15 kHz | |
-| supply_current, logic idle (stretch 1.5 uA) | 3 uA | 1.392 uA | | |
+| supply_current, logic idle (stretch 1.5 uA) | 3 uA | 1.393 uA | | |
 | model_agreement | 1 % | 0.18 % | 0.13 % | 0.45 % |
 | ramp_balance (own row) | 5 % | 1.98 % | 2.81 % | 0.72 % |
 | clean_clock_ff (own row), runts | 0 | | | 0 in 9 periods |
@@ -87,8 +87,8 @@ Out of CI, with their own records:
   missed its row.
 
 Rows and parts still open are in `signoff/pending`, which `make test`
-prints: the budget of the untrimmed spread, the crossings' share of the
-period, the solver's runts at ff_hot with the 10 ns step, and three parts
+prints: the budget of the untrimmed spread, CI's CPU time against the
+landed tree's, the crossings' share of the period, the solver's runts at ff_hot with the 10 ns step, and three parts
 not built yet (a model that holds at every code, the routed logic in
 simulation, the trim measured to its resolution).
 

@@ -59,7 +59,7 @@ OpenROAD flow on sky130_fd_sc_hd.
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone `.ci/run` of commit 62c892d
+The figures below come from the clean-clone `.ci/run` of commit 28e9fcf
 (exit 0, SIGNOFF PASS for both configurations, with the stretch rows
 printed), unless the source column says otherwise. Min and max are over the
 three corners: tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.5 V, 0 C) and
@@ -78,7 +78,7 @@ co-simulated through d_cosim.
 | Drift, code frozen at 27 C and 1.8 V, 0 to 70 C and 1.5 to 1.98 V | 0.63 % | 0.76 % | 1.28 % | 4 % (stretch 1.5 %) | drift, extracted |
 | Trim range, code 0 to code 63 | | 157.4 to 61.6 kHz | | | trim, extracted |
 | Trim step | 1.18 kHz | | 1.95 kHz | 2 kHz, monotonic | trim, extracted |
-| Supply current, running, logic idle | | 1.392 uA | | 3 uA (stretch 1.5 uA) | supply, extracted, logic on the kit's cells |
+| Supply current, running, logic idle | | 1.393 uA | | 3 uA (stretch 1.5 uA) | supply, extracted, logic on the kit's cells |
 | Untrimmed cover of 100 kHz, codes 2 and 61, 20 seeds at ss_cold | 17.41 kHz | | | 0 kHz | mismatch, extracted |
 | The same with low R and C at ss_cold | 15.15 kHz | | | 0 kHz | mismatch_lowrc, extracted |
 | Untrimmed frequency sigma at code 2 | | | 3.36 % (ss_cold) | 3 % budget, missed | `make mismatch-record` of 4102b8b, 40 seeds, extracted |

@@ -405,3 +405,26 @@ extracted core at the corner each note names.
   clean-clone `.ci/run` of c966bea took 7,984 s of CPU time and 1,371 s of
   wall time. Drift (about 1,800 s) and the two mismatch rows (about 2,060 s)
   remain the longest runs, and no part of them has been cut yet.
+- **The drawn circuit costs more per simulated microsecond.** With every
+  unit written finger by finger and comp_hi's loads in series halves, each
+  whole-circuit step costs about 10 % more, and the new rows add their own
+  (clean_clock_ff, follower_ac loaded by a runrc_core, the supply deck at a
+  10 ns step). The landed tree 3d93087 took 7,948 s of CPU time and 1,367 s
+  of wall time in a clean-clone `.ci/run` on this machine; 62c892d took
+  8,303 s and 1,618 s, after the drift levels were cut to three periods from
+  30 us (drift from 1,801 to 1,456 s of run time), the mismatch runs' start
+  to 50 us and the supply average to start at the third rise. The mismatch
+  runs now give code 61 1.2 times its four law periods (1.4 before; its
+  frequencies moved by 0.1 % or less over the 20 ss_cold samples, the
+  covers not at all) and the supply average starts at the second rise
+  (1.3941 against 1.3929 uA from the third, 65 us in place of 75 us). A
+  shorter transistor run in the model bench failed its own eight-period
+  check, so it stays at nine periods. The clean-clone `.ci/run` of 28e9fcf
+  with these cuts then took 9,009 s of CPU time and 1,729 s of wall time:
+  its benches that had not changed ran 5 to 9 % longer than in the run of
+  62c892d, so the spread from run to run on this machine is as large as
+  the difference looked for. CI's CPU time is not shown to be at or below
+  the landed tree's, and the budget stands in signoff/pending
+  (budget:ci_cpu). The next places to cut are the drift levels (three
+  periods each), the model bench's two ramp runs (60 us of settling each)
+  and the trim bench, whose resolution is to be measured first.
