@@ -325,21 +325,17 @@ def main(argv=None):
     one.add_argument("--periods", type=int, default=1, help="whole periods averaged at the end of each slot")
     one.set_defaults(run=cover)
 
-    one = commands.add_parser("frequency", help="mean frequency over whole periods after a time")
-    one.add_argument("file")
-    one.add_argument("--vdd", type=float, required=True)
-    one.add_argument("--after", type=float, required=True, help="seconds")
-    one.add_argument("--before", type=float, default=math.inf, help="seconds")
-    one.add_argument("--periods", type=int, default=STEADY_PERIODS, help="whole periods averaged")
-    one.set_defaults(run=frequency)
-
-    one = commands.add_parser("runts", help="number of runts on the clock after a time")
-    one.add_argument("file")
-    one.add_argument("--vdd", type=float, required=True)
-    one.add_argument("--after", type=float, required=True, help="seconds")
-    one.add_argument("--before", type=float, default=math.inf, help="seconds")
-    one.add_argument("--periods", type=int, default=STEADY_PERIODS, help="whole periods needed in the window")
-    one.set_defaults(run=runts)
+    # Two commands read the clock in a window of time.
+    for name, summary, periods_help, run in (
+            ("frequency", "mean frequency over whole periods after a time", "whole periods averaged", frequency),
+            ("runts", "number of runts on the clock after a time", "whole periods needed in the window", runts)):
+        one = commands.add_parser(name, help=summary)
+        one.add_argument("file")
+        one.add_argument("--vdd", type=float, required=True)
+        one.add_argument("--after", type=float, required=True, help="seconds")
+        one.add_argument("--before", type=float, default=math.inf, help="seconds")
+        one.add_argument("--periods", type=int, default=STEADY_PERIODS, help=periods_help)
+        one.set_defaults(run=run)
 
     one = commands.add_parser("periods", help="start and frequency in kHz of every whole period")
     one.add_argument("file")
