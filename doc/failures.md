@@ -406,8 +406,11 @@ extracted core at the corner each note names.
   wall time. Drift (about 1,800 s) and the two mismatch rows (about 2,060 s)
   remain the longest runs, and no part of them has been cut yet.
 - **The drawn circuit costs more per simulated microsecond.** With every
-  unit written finger by finger and comp_hi's loads in series halves, each
-  whole-circuit step costs about 10 % more, and the new rows add their own
+  unit written finger by finger and comp_hi's loads in series halves, the
+  whole-circuit runs take 4 to 20 % longer for the same simulated time
+  (startup_cal 1,190 against 1,144 s, trim 703 against 655 s, and the
+  mismatch runs 20 % more per simulated microsecond, summed run times of
+  the two clean-clone runs below), and the new rows add their own
   (clean_clock_ff, follower_ac loaded by a runrc_core, the supply deck at a
   10 ns step). The landed tree 3d93087 took 7,948 s of CPU time and 1,367 s
   of wall time in a clean-clone `.ci/run` on this machine; 62c892d took
