@@ -425,8 +425,9 @@ extracted core at the corner each note names.
   check, so it stays at nine periods. The clean-clone `.ci/run` of 28e9fcf
   with these cuts then took 9,009 s of CPU time and 1,729 s of wall time:
   its benches that had not changed ran 5 to 9 % longer than in the run of
-  62c892d, so the spread from run to run on this machine is as large as
-  the difference looked for. CI's CPU time is not shown to be at or below
+  62c892d, and 394832e, with the same benches, took 9,201 s and 1,806 s,
+  so the spread from run to run on this machine is as large as the
+  difference looked for. CI's CPU time is not shown to be at or below
   the landed tree's, and the budget stands in signoff/pending
   (budget:ci_cpu). The next places to cut are the drift levels (three
   periods each), the model bench's two ramp runs (60 us of settling each)
