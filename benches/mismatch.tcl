@@ -13,7 +13,7 @@ bench::main {
     }
     # Four law periods a code, 1.4 times over at code 2 and 1.2 times at
     # code 61 for the slow corner, hold at least three rises at code 61 down
-    # to 47 kHz. The last two periods of each slot are measured, 35 us or more
+    # to 47 kHz. The last two periods of each slot are measured, 30 us or more
     # after the code change. Code 2's slot ends 50 us plus its periods after
     # the supply ramp starts; a 60 us start moved the 20 covers at ss_cold by
     # -0.22 to +0.14 kHz, and 1.4 times at code 61 moved its frequencies by
