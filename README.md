@@ -39,14 +39,14 @@ runrc_core with ptat, the followers and the latch as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cal_typical, cal_corners | 1.5 %, 2 % | 0.62 %, code 37 | 0.43 %, code 20 | 0.02 %, code 52 |
+| cal_typical, cal_corners (a) | 1.5 %, 2 % | 0.62 %, code 37 | 0.43 %, code 20 | 0.02 %, code 52 |
 | start_time | 200 us | 36.4 us | 47.7 us | 28.9 us |
 | drift (stretch 1.5 %) | 4 % | 0.76 % | 1.28 % | 0.63 % |
 | trim_monotonic, trim_step | 0, 2 kHz | 1.18 to 1.95 kHz | | |
 | mismatch_cover, 20 seeds | 0 kHz | | 17.41 kHz | |
 | mismatch_cover_lowrc (own row), 20 seeds | 0 kHz | | 15.15 kHz | |
 | supply_current, logic idle (stretch 1.5 uA) | 3 uA | 1.393 uA | | |
-| model_agreement | 1 % | 0.18 % | 0.13 % | 0.45 % |
+| model_agreement (b) | 1 % | 0.18 % | 0.13 % | 0.45 % |
 | ramp_balance (own row) | 5 % | 1.98 % | 2.81 % | 0.72 % |
 | clean_clock_ff (own row), runts | 0 | | | 0 in 9 periods |
 | follower_hi_pm, follower_lo_pm | 60 deg | 68.2, 73.2 | 70.5, 77.6 | 65.1, 69.4 |
@@ -55,6 +55,17 @@ runrc_core with ptat, the followers and the latch as schematics.
 | core_start (`runrc_core.toml`) | 200 us | 38.6 us | 50.0 us | 30.7 us |
 | logic_bench, logic_reset, cal_pause | 0 | 0, 0, 0 | | |
 | flow_setup, flow_hold, flow_route | 0 | 118.3 ns, 0.206 ns, 0 | | |
+
+(a) At tt the code found lies at the search's keep limit (a count of 322)
+within the error of the benches' 10 ns maximum step, so a finer step can end
+the search one code lower, still inside the band that the datasheet's
+"Calibration" gives (-0.6 % to +1.1 % of 100 kHz, plus one count).
+
+(b) Both frequencies that model_agreement compares come from the benches'
+10 ns maximum step: the whole circuit's directly, the model's through the
+block runs that give its parameters. That step's error on the circuit's
+frequency is not bounded and is as large as these differences, so the
+differences hold at that step only.
 
 The four planted faults were caught in the same run: a wrong-rail start-up
 capacitor in ptat (ptat_start), a charge unit of the wrong length
@@ -88,9 +99,11 @@ Out of CI, with their own records:
 
 Rows and parts still open are in `signoff/pending`, which `make test`
 prints: the budget of the untrimmed spread, CI's CPU time against the
-landed tree's, the crossings' share of the period, the solver's runts at ff_hot with the 10 ns step, and three parts
-not built yet (a model that holds at every code, the routed logic in
-simulation, the trim measured to its resolution).
+landed tree's, the crossings' share of the period, the solver's runts at
+ff_hot with the 10 ns step, and four parts not built yet (a model that holds
+at every code, the routed logic in simulation, the trim measured to its
+resolution, and the drawing of ptat, the followers and the whole analog
+macro, whose limits are in `signoff/` but which have no configuration yet).
 
 ## Getting started
 

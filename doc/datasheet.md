@@ -71,8 +71,8 @@ co-simulated through d_cosim.
 | Parameter | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|
 | Calibrated frequency | 99.38 kHz | 99.38 kHz | 100.02 kHz | | startup_cal, extracted |
-| Calibrated error from 100 kHz | 0.02 % | 0.62 % | 0.62 % | 1.5 % at tt, 2 % | startup_cal, extracted |
-| Calibrated code | 20 | 37 | 52 | | startup_cal, extracted |
+| Calibrated error from 100 kHz (a) | 0.02 % | 0.62 % | 0.62 % | 1.5 % at tt, 2 % | startup_cal, extracted |
+| Calibrated code (a) | 20 | 37 | 52 | | startup_cal, extracted |
 | Start-up time from a 20 us supply ramp | 28.9 us | 36.4 us | 47.7 us | 200 us | startup_cal, extracted |
 | cal_done after the start of the ramp | 679 us | 747 us | 788 us | | startup_cal, extracted |
 | Drift, code frozen at 27 C and 1.8 V, 0 to 70 C and 1.5 to 1.98 V | 0.63 % | 0.76 % | 1.28 % | 4 % (stretch 1.5 %) | drift, extracted |
@@ -89,6 +89,10 @@ co-simulated through d_cosim.
 | PTAT loop phase margin | 88.6 deg | 88.6 deg | 88.7 deg | 60 deg | ptat_ac, ptat schematic, extracted core as load |
 | PTAT start-up to within 2 % | 28.8 us | 31.5 us | 35.5 us | 50 us | ptat_start, extracted core as load |
 | Runts on clk_out, mismatch sample 18 at ff_hot, code 2 | | | 0 | 0 | clean_clock, extracted |
+
+(a) At tt the code found lies at the search's keep limit within the error
+of the benches' 10 ns maximum step; "Calibration" gives what a finer step
+can change.
 
 No jitter figure is given. ngspice has no periodic noise analysis and its
 devices are silent in transient, and no estimate from .noise has been made.
@@ -147,6 +151,12 @@ stopped.
 | rst_n released (bench) | 30 us |
 | First 8 periods within 2 % of each other | 36.4 us |
 | cal_done | 747 us |
+
+At tt the 8 periods of code 37 at 99.38 kHz span 322.0 reference cycles,
+the keep limit itself, so the bit is kept within the error of the benches'
+10 ns maximum step, whose error on the circuit's frequency is not bounded.
+A finer step can therefore end the search one code lower, still inside the
+band above (-0.6 % to +1.1 % of 100 kHz, plus one count).
 
 Any state that waits for osc also counts reference cycles, and 512 cycles
 with no osc edge end it as too slow, so a dead oscillator still finishes
@@ -212,16 +222,19 @@ corners are in model/params/ (`make model-params`). The model has no noise.
 
 The model bench of the same run takes these from block runs of the
 extracted core at the corner and compares the model in Icarus with the
-whole circuit at code 32; dV is the settled swing plus the kick seen in
-the ramp run. On the model (`doc/model_records.md`, `make model-records`
-of b7a6765), the code found at 27 C drifts at most 0.35, 0.58 and 0.55 %
-over 0 to 70 C and 1.5 to 1.98 V at tt, ss_cold and ff_hot, and 100 random
-parts per corner drawn from the measured untrimmed sigma all calibrate
-within 0.86, 0.89 and 1.27 %. The extracted circuit drifts 0.76, 1.28 and
-0.63 % (drift row above), so the model's drift reads up to 0.7 points low
-at ss_cold: its linear temperature and supply terms do not follow the
-circuit, and away from code 32 it has not been held against the circuit
-since the turn jumps were added.
+whole circuit at code 32; dV is the settled swing plus the kick seen in the
+ramp run. Both frequency columns come from the benches' 10 ns maximum step,
+the model's through the block runs that give its parameters. That step's
+error on the circuit's frequency is not bounded and is as large as these
+differences, so the differences hold at that step only. On the model
+(`doc/model_records.md`, `make model-records` of b7a6765), the code found
+at 27 C drifts at most 0.35, 0.58 and 0.55 % over 0 to 70 C and 1.5 to 1.98
+V at tt, ss_cold and ff_hot, and 100 random parts per corner drawn from the
+measured untrimmed sigma all calibrate within 0.86, 0.89 and 1.27 %. The
+extracted circuit drifts 0.76, 1.28 and 0.63 % (drift row above), so the
+model's drift reads up to 0.7 points low at ss_cold: its linear temperature
+and supply terms do not follow the circuit, and away from code 32 it has
+not been held against the circuit since the turn jumps were added.
 
 ## Curves
 
