@@ -152,10 +152,11 @@ stopped.
 | First 8 periods within 2 % of each other | 36.4 us |
 | cal_done | 747 us |
 
-At tt the 8 periods of code 37 at 99.38 kHz span 322.0 reference cycles,
-the keep limit itself, so the bit is kept within the error of the benches'
-10 ns maximum step, whose error on the circuit's frequency is not bounded.
-A finer step can therefore end the search one code lower, still inside the
+At tt the 8 periods of code 37 at 99.38 kHz (startup_cal of the clean-clone
+`.ci/run` of 28e9fcf, extracted) span 322.0 reference cycles at 4 MHz, the
+keep limit itself, so the bit is kept within the error of the benches' 10
+ns maximum step, whose error on the circuit's frequency is not bounded. A
+finer step can therefore end the search one code lower, still inside the
 band above (-0.6 % to +1.1 % of 100 kHz, plus one count).
 
 Any state that waits for osc also counts reference cycles, and 512 cycles
